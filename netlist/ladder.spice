@@ -14,22 +14,23 @@ x5 v4p v4n out_p out_n out_p out_n vcore vss fddta
 
 
 * node capacitors, g_k Cu / 2 floating less the device capacitance per side
+* Cu = 152.8 pF for 240 nS at 250 Hz
 * each split in two halves of opposite orientation, for a symmetric bottom-plate load once drawn
-* C1 22.11 pF: prototype 0.618, 3.0 pF per side from devices
-xc1a v1p v1n cap_cmim w=85.84u l=85.84u
-xc1b v1n v1p cap_cmim w=85.84u l=85.84u
-* C2 60.61 pF: prototype 1.618, 2.4 pF per side from devices
-xc2a v2p v2n cap_cmim w=142.14u l=142.14u
-xc2b v2n v2p cap_cmim w=142.14u l=142.14u
-* C3 75.20 pF: prototype 2.0, 2.4 pF per side from devices
-xc3a v3p v3n cap_cmim w=158.32u l=158.32u
-xc3b v3n v3p cap_cmim w=158.32u l=158.32u
-* C4 60.61 pF: prototype 1.618, 2.4 pF per side from devices
-xc4a v4p v4n cap_cmim w=142.14u l=142.14u
-xc4b v4n v4p cap_cmim w=142.14u l=142.14u
-* C5 21.41 pF: prototype 0.618, 4.4 pF per side from devices and the 2 pF output load
-xc5a out_p out_n cap_cmim w=84.47u l=84.47u
-xc5b out_n out_p cap_cmim w=84.47u l=84.47u
+* C1 44.20 pF: prototype 0.618, 6.0 pF per side from devices
+xc1a v1p v1n cap_cmim w=121.38u l=121.38u
+xc1b v1n v1p cap_cmim w=121.38u l=121.38u
+* C2 121.20 pF: prototype 1.618, 4.8 pF per side from devices
+xc2a v2p v2n cap_cmim w=201.00u l=201.00u
+xc2b v2n v2p cap_cmim w=201.00u l=201.00u
+* C3 150.40 pF: prototype 2.0, 4.8 pF per side from devices
+xc3a v3p v3n cap_cmim w=223.90u l=223.90u
+xc3b v3n v3p cap_cmim w=223.90u l=223.90u
+* C4 121.20 pF: prototype 1.618, 4.8 pF per side from devices
+xc4a v4p v4n cap_cmim w=201.00u l=201.00u
+xc4b v4n v4p cap_cmim w=201.00u l=201.00u
+* C5 43.80 pF: prototype 0.618, 6.8 pF per side from devices and the 2 pF output load
+xc5a out_p out_n cap_cmim w=120.83u l=120.83u
+xc5b out_n out_p cap_cmim w=120.83u l=120.83u
 
 * wire loads, about 200 um of routing a node side
 xw1p v1p vss cparasitic c=20f

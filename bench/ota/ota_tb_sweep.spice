@@ -14,9 +14,9 @@ von xn vcm dc 0
 set rail = 0.36
 set gm_prev = 0
 set rail_prev = 0
-set r108 = 0
-set r120 = 0
-set r132 = 0
+set r216 = 0
+set r240 = 0
+set r264 = 0
 while $rail < 0.761
   alter vcore dc = $rail
   op
@@ -43,25 +43,25 @@ while $rail < 0.761
   alter vin ac = -0.5
 
   * interpolate the rails of the three targets
-  if ($gm_prev > 0) & ($gm_prev < 108n) & ($gm >= 108n)
-    let r = $rail_prev + (108n - $gm_prev) * ($rail - $rail_prev) / ($gm - $gm_prev)
-    set r108 = "$&r"
+  if ($gm_prev > 0) & ($gm_prev < 216n) & ($gm >= 216n)
+    let r = $rail_prev + (216n - $gm_prev) * ($rail - $rail_prev) / ($gm - $gm_prev)
+    set r216 = "$&r"
   end
-  if ($gm_prev > 0) & ($gm_prev < 120n) & ($gm >= 120n)
-    let r = $rail_prev + (120n - $gm_prev) * ($rail - $rail_prev) / ($gm - $gm_prev)
-    set r120 = "$&r"
+  if ($gm_prev > 0) & ($gm_prev < 240n) & ($gm >= 240n)
+    let r = $rail_prev + (240n - $gm_prev) * ($rail - $rail_prev) / ($gm - $gm_prev)
+    set r240 = "$&r"
   end
-  if ($gm_prev > 0) & ($gm_prev < 132n) & ($gm >= 132n)
-    let r = $rail_prev + (132n - $gm_prev) * ($rail - $rail_prev) / ($gm - $gm_prev)
-    set r132 = "$&r"
+  if ($gm_prev > 0) & ($gm_prev < 264n) & ($gm >= 264n)
+    let r = $rail_prev + (264n - $gm_prev) * ($rail - $rail_prev) / ($gm - $gm_prev)
+    set r264 = "$&r"
   end
   set gm_prev = $gm
   set rail_prev = $rail
   let next = $rail + 0.02
   set rail = "$&next"
 end
-echo "rail_gm108 = $r108"
-echo "rail_gm120 = $r120"
-echo "rail_gm132 = $r132"
+echo "rail_gm216 = $r216"
+echo "rail_gm240 = $r240"
+echo "rail_gm264 = $r264"
 .endc
 .end
