@@ -9,9 +9,13 @@ xvcm vcm vcore vss vcm_ref
 
 * calibration replica and comparator
 xrefdiv vref rst_hi step_a step_b step_c vss refdiv
-xreplica rst_hi step_a step_b step_c vcm settle settle_n straight straight_n cross cross_n
+xreplica rst_hi step_a step_b step_c vcm_rep settle settle_n straight straight_n cross cross_n
 + cap_p cap_n vcore vss replica
 xcomparator cap_p cap_n cmp_clk cmp vdd vss comparator
+
+* the replica's own common-mode source, off after done
+xvcmcal vcm vcm_rep done done_n vcore vss vcm_cal
+xdonen done_n done vdd vss sg13g2_inv_1
 
 * core rail
 xdac vref code0 code1 code2 code3 code4 code5 code6
@@ -37,5 +41,6 @@ xwstraightn straight_n vss cparasitic c=40f
 xwcross cross vss cparasitic c=40f
 xwcrossn cross_n vss cparasitic c=40f
 xwcmpclk cmp_clk vss cparasitic c=20f
+xwdonen done_n vss cparasitic c=20f
 
 .ends arum_gyre

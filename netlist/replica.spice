@@ -5,14 +5,14 @@
 
 * input inverter, in_p to out_n
 * the unit ota's input devices, so Gm follows the ladder's
-xma1 out_n in_p sa1 vss sg13_lv_nmos w=0.3u l=120u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-xma2 sa1 in_p vss vss sg13_lv_nmos w=0.3u l=120u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-xma3 out_n in_p vcore vcore sg13_lv_pmos w=1.5u l=18u as=0.72p ad=0.72p ps=3.96u pd=3.96u
+xma1 out_n in_p sa1 vss sg13_lv_nmos w=0.6u l=120u as=0.288p ad=0.288p ps=2.16u pd=2.16u
+xma2 sa1 in_p vss vss sg13_lv_nmos w=0.6u l=120u as=0.288p ad=0.288p ps=2.16u pd=2.16u
+xma3 out_n in_p vcore vcore sg13_lv_pmos w=3u l=18u as=1.44p ad=1.44p ps=6.96u pd=6.96u
 
 * input inverter, in_n to out_p
-xmb1 out_p in_n sb1 vss sg13_lv_nmos w=0.3u l=120u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-xmb2 sb1 in_n vss vss sg13_lv_nmos w=0.3u l=120u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-xmb3 out_p in_n vcore vcore sg13_lv_pmos w=1.5u l=18u as=0.72p ad=0.72p ps=3.96u pd=3.96u
+xmb1 out_p in_n sb1 vss sg13_lv_nmos w=0.6u l=120u as=0.288p ad=0.288p ps=2.16u pd=2.16u
+xmb2 sb1 in_n vss vss sg13_lv_nmos w=0.6u l=120u as=0.288p ad=0.288p ps=2.16u pd=2.16u
+xmb3 out_p in_n vcore vcore sg13_lv_pmos w=3u l=18u as=1.44p ad=1.44p ps=6.96u pd=6.96u
 
 * common-mode inverters, 1/23 of the input gm at tt (1/52 ss_0C, 1/8 ff_70C)
 * thick-oxide nMOS: a thin-oxide inverter at 1/8 of the input gm (nMOS 16 x 0.15/60)
@@ -67,24 +67,27 @@ xmfp7 tf6 out_p tf7 vcore sg13_lv_pmos w=0.75u l=9u as=0.36p ad=0.36p ps=2.46u p
 xmfp8 tf7 out_p vcore vcore sg13_lv_pmos w=0.75u l=9u as=0.36p ad=0.36p ps=2.46u pd=2.46u
 
 * gate tunnelling compensation
-* the input inverter draws 26 pA (tt) to 91 pA (ff_70C) from each floating gate, and Gm
-* moves 1.4 % a mV of input common mode; the overlap tunnelling of 96 um of minimum-length
-* pMOS returns that current to within 15 % at the three corners, for 0.1 pF
+* the input inverter draws tens of pA from each floating gate, and Gm moves 1.4 % a mV
+* of input common mode; the overlap tunnelling of 120 um of minimum-length pMOS returns
+* that current, so the gates drift by well under 1 mV over a trial (96 um left -1.6 mV
+* at ff_70C and 144 um +2.5 mV, replica_ramp bench)
 xmtp1 vcore in_p vcore vcore sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmtp2 vcore in_p vcore vcore sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmtp3 vcore in_p vcore vcore sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmtp4 vcore in_p vcore vcore sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmtp5 vcore in_p vcore vcore sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmtn1 vcore in_n vcore vcore sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmtn2 vcore in_n vcore vcore sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmtn3 vcore in_n vcore vcore sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmtn4 vcore in_n vcore vcore sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmtn5 vcore in_n vcore vcore sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
-* integrating capacitor, 9.96 pF in two halves of opposite orientation
+* integrating capacitor, 19.62 pF in two halves of opposite orientation
 * charge sharing with the output nodes, at the first connection and at the chopper swap,
 * counts their capacitance against the trial, so the value is set by simulation for a
 * balance at the ladder's Gm/C at tt rather than 9.55 pF less the parasitics
-xci1 cap_p cap_n cap_cmim w=57.62u l=57.62u
-xci2 cap_n cap_p cap_cmim w=57.62u l=57.62u
+xci1 cap_p cap_n cap_cmim w=80.87u l=80.87u
+xci2 cap_n cap_p cap_cmim w=80.87u l=80.87u
 
 * input coupling capacitors, top plate on the gate
 * 20 pF against 0.7 pF on each gate: attenuation 0.966 at tt, within 0.7 % over the corners

@@ -22,7 +22,8 @@ vivcm vcore vcore_vcm 0
 * place the blocks
 xdiv vref rst_hi step_a step_b step_c 0 refdiv
 xvcm vcm vcore_vcm 0 vcm_ref
-xrep rst_hi step_a_ac step_b step_c_ac vcm settle settle_n straight straight_n cross cross_n
+xcal vcm vcm_rep done done_n vcore_vcm 0 vcm_cal
+xrep rst_hi step_a_ac step_b step_c_ac vcm_rep settle settle_n straight straight_n cross cross_n
 + cap_p cap_n vcore_rep 0 replica
 xcmp cap_p cap_n clk out vdd 0 comparator
 xload out_load out vdd 0 sg13g2_buf_1
@@ -32,7 +33,7 @@ xload out_load out vdd 0 sg13g2_buf_1
 * small-signal run does not always find the integrator's switching point alone
 .nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd}
 .nodeset v(xrep.out_p)={0.5*rail} v(xrep.out_n)={0.5*rail} v(cap_p)={0.5*rail} v(cap_n)={0.5*rail}
-.nodeset v(xrep.in_p)={0.46*rail} v(xrep.in_n)={0.46*rail} v(vcm)={0.46*rail}
+.nodeset v(xrep.in_p)={0.46*rail} v(xrep.in_n)={0.46*rail} v(vcm)={0.46*rail} v(vcm_rep)={0.46*rail}
 
 * drive the step taps in the small-signal run, 0 V in the transient
 vaca step_a_ac step_a dc 0 ac 0.5
@@ -45,9 +46,9 @@ iinj cap_n cap_p dc 0 ac 0
 * they hold the gates at vcm and the differential output at zero, where the
 * chopped trial ends; without them the floating gates and the integrator's own
 * offset set the operating point
-rtee_p vcm tee_p 1e15
+rtee_p vcm_rep tee_p 1e15
 ltee_p tee_p xrep.in_p 1e8
-rtee_n vcm tee_n 1e15
+rtee_n vcm_rep tee_n 1e15
 ltee_n tee_n xrep.in_n 1e8
 rtee_o cap_p tee_o 1e15
 ltee_o tee_o cap_n 1e8
@@ -63,6 +64,13 @@ vcrossn cross_n_s 0 dc {vdd} pulse({vdd} 0 {42*tcyc} {edge} {edge} {32*tcyc-edge
 vclk clk_s 0 dc 0 pulse(0 {vdd} {74*tcyc} {edge} {edge} {tcyc-edge} {75*tcyc})
 
 * buffer the lines as the logic's output cells do
+* calibration running, so the replica's common-mode source is on
+vdone done_s 0 0
+vdonen done_n_s 0 {vdd}
+rdone done_s done_a 1k
+rdonen done_n_s done_n_a 1k
+xbdone done done_a vdd 0 sg13g2_buf_1
+xbdonen done_n done_n_a vdd 0 sg13g2_buf_1
 rsettle settle_s settle_a 1k
 rsettlen settle_n_s settle_n_a 1k
 rstraight straight_s straight_a 1k
@@ -175,7 +183,7 @@ let gout_ns = 1e9*gs
 * the end voltage is taken back to a Gm error along the small-signal slope, so the
 * figure is exact only near the balance code
 let gm_bal = gm_ns - 1e9*(end_mv/1000)*cs/((step_mv/1000)*tint)
-let gm_target_ns = 1e9*4*2*pi*250*19.1e-12*kcap
+let gm_target_ns = 1e9*4*2*pi*250*38.2e-12*kcap
 let cal_error_pct = 100*(gm_bal/gm_target_ns - 1)
 
 print reset_mv settle_current_na ramp_mv ideal_mv ramp_error_pct end_mv cmp_out
