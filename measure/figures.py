@@ -127,3 +127,74 @@ def worst(values, bound):
     pick = min if bound == "min" else max
     name = pick(values, key=lambda key: values[key])
     return name, values[name]
+
+
+def _record(time, *columns):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise MeasureError("need at least two time points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not fall")
+    out = [np.asarray(column, dtype=float) for column in columns]
+    for column in out:
+        if column.shape != time.shape:
+            raise MeasureError("time and signal differ in length")
+    return (time, *out)
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which a signal crosses a level, rising or falling, by linear interpolation."""
+    time, signal = _record(time, signal)
+    above = signal > level
+    if rising:
+        steps = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        steps = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for k in steps:
+        span = signal[k + 1] - signal[k]
+        fraction = (level - signal[k]) / span
+        times.append(float(time[k] + fraction * (time[k + 1] - time[k])))
+    return times
+
+
+def code_after_done(time, done, bits, level, delay):
+    """The code on bits (LSB first), read delay seconds after done first rises through level.
+
+    The last search decision and done change on the same clock edge, so the bits are
+    read once they have landed, never at the done edge itself.
+    """
+    rises = crossings(time, done, level)
+    if not rises:
+        raise MeasureError("done never rises")
+    moment = rises[0] + delay
+    time = np.asarray(time, dtype=float)
+    if time[-1] < moment:
+        raise MeasureError("the record ends before the code has landed")
+    code = 0
+    for weight, bit in enumerate(bits):
+        _, bit = _record(time, bit)
+        code |= int(np.interp(moment, time, bit) > level) << weight
+    return code, rises[0]
+
+
+def trial_common_mode_errors(time, settle, compare, gate_cm, vcm, level, before=1e-6):
+    """For each trial, the gates' common mode at the end of settle less the vcm settled at its compare.
+
+    A trial's settle phase ends on a falling settle, and vcm is taken just before the
+    compare clock that follows, when the trial's rail has had the whole trial to settle.
+    """
+    time, settle, compare, gate_cm, vcm = _record(time, settle, compare, gate_cm, vcm)
+    ends = crossings(time, settle, level, rising=False)
+    compares = crossings(time, compare, level)
+    if not ends:
+        raise MeasureError("settle never falls")
+    errors = []
+    for end in ends:
+        following = [moment for moment in compares if moment > end]
+        if not following:
+            raise MeasureError(f"no compare after the settle phase that ends at {end:.6g} s")
+        gates = np.interp(end - before, time, gate_cm)
+        settled = np.interp(following[0] - before, time, vcm)
+        errors.append(float(gates - settled))
+    return errors

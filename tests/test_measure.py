@@ -189,3 +189,62 @@ def _simulate_rc(folder):
     subprocess.run([ngspice, "-b", str(CASES / "rc_lowpass.cir")],
                    cwd=folder, env=environment, check=True, capture_output=True)
     return rawfile
+
+
+def landing_record(code_before, code_after, period=1 / 32768, edge=100e-12, after_cycles=4.0):
+    """Done and code bits that change on one clock edge at 1 ms, as the search logic does."""
+    t_edge = 1e-3
+    time = np.array([0.0, t_edge, t_edge + edge, t_edge + after_cycles * period])
+    done = np.array([0.0, 0.0, 1.2, 1.2])
+    bits = []
+    for weight in range(7):
+        before = 1.2 * ((code_before >> weight) & 1)
+        after = 1.2 * ((code_after >> weight) & 1)
+        bits.append(np.array([before, before, after, after]))
+    return time, done, bits
+
+
+def test_code_is_read_after_its_last_bit_lands():
+    time, done, bits = landing_record(73, 72)
+    code, t_done = figures.code_after_done(time, done, bits, 0.6, 3 / 32768)
+    assert code == 72
+    assert t_done == pytest.approx(1e-3 + 50e-12, abs=1e-12)
+
+
+def test_code_reading_in_both_directions():
+    time, done, bits = landing_record(72, 73)
+    assert figures.code_after_done(time, done, bits, 0.6, 3 / 32768)[0] == 73
+    time, done, bits = landing_record(64, 0)
+    assert figures.code_after_done(time, done, bits, 0.6, 3 / 32768)[0] == 0
+
+
+def test_code_reading_fails_when_the_record_ends_early():
+    time, done, bits = landing_record(73, 72, after_cycles=1.0)
+    with pytest.raises(figures.MeasureError):
+        figures.code_after_done(time, done, bits, 0.6, 3 / 32768)
+
+
+def test_code_reading_fails_without_done():
+    time, done, bits = landing_record(73, 72)
+    with pytest.raises(figures.MeasureError):
+        figures.code_after_done(time, np.zeros_like(done), bits, 0.6, 3 / 32768)
+
+
+def test_trial_common_mode_errors_of_known_trials():
+    # two trials: settle ends at 1 and 3 ms, compare at 2 and 4 ms; the gates sit
+    # 2 mV low in the first and 1 mV high in the second
+    time = np.linspace(0, 5e-3, 50001)
+    settle = np.where((time < 1e-3) | ((time > 2.5e-3) & (time < 3e-3)), 1.2, 0.0)
+    compare = np.where(((time > 2e-3) & (time < 2.1e-3)) | ((time > 4e-3) & (time < 4.1e-3)), 1.2, 0.0)
+    vcm = np.where(time < 2.5e-3, 0.25, 0.30)
+    gate_cm = np.where(time < 2.5e-3, 0.248, 0.301)
+    errors = figures.trial_common_mode_errors(time, settle, compare, gate_cm, vcm, 0.6)
+    assert errors == pytest.approx([-2e-3, 1e-3], abs=1e-6)
+
+
+def test_trial_common_mode_errors_need_a_compare():
+    time = np.linspace(0, 2e-3, 2001)
+    settle = np.where(time < 1e-3, 1.2, 0.0)
+    with pytest.raises(figures.MeasureError):
+        figures.trial_common_mode_errors(time, settle, np.zeros_like(time), time * 0 + 0.25,
+                                         time * 0 + 0.25, 0.6)

@@ -22,6 +22,8 @@ RESET_RELEASE = 150e-6
 CAL_LIMIT = 30e-3
 TONE_HZ = 25.0
 TONE_PEAK = 20e-3
+READ_DELAY = 4 * PERIOD
+WARM_KELVIN = 10.0
 
 
 def environment():
@@ -40,7 +42,6 @@ def circuit(header, netlist, vdd, vref, ramp=False):
     return f"""\
 .include {header}
 .include {netlist}
-.include {ROOT}/netlist/fddta.spice
 .include {ROOT}/netlist/ladder.spice
 .include {ROOT}/netlist/arum_gyre.spice
 
@@ -52,9 +53,12 @@ vref vref_src 0 {f"pwl(0 0 {RAMP} {vref})" if ramp else vref}
 rvref vref_src vref 100
 
 * input around vcm through 100 kOhm a side
+* The source senses vcm without loading it, as a preceding stage's common-mode loop
+* would; its return current must not flow through vcm_ref.
 vsig sig 0 dc 0 ac 1 sin(0 {TONE_PEAK} {TONE_HZ} 0)
-esp sp vcm sig 0 0.5
-esn sn vcm sig 0 -0.5
+ecm cm_src 0 vcm 0 1
+esp sp cm_src sig 0 0.5
+esn sn cm_src sig 0 -0.5
 rsp sp in_p 100k
 rsn sn in_n 100k
 
@@ -64,8 +68,9 @@ cln out_n 0 2p
 """
 
 
-def calibration_deck(header, netlist, vdd, vref, logic_vvp):
+def calibration_deck(header, netlist, vdd, vref, logic_vvp, reltol):
     half = PERIOD / 2
+    codes = " ".join(f"v(code{k})" for k in range(7))
     # start from a supply ramp, so the operating point is the trivial one at 0 V
     return f"""* filter calibration
 {circuit(header, netlist, vdd, vref, ramp=True)}
@@ -76,28 +81,24 @@ rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 5e-9:.6e} {vdd})
 rrst rst_src rst_n 1k
 
+* Stop about four clock cycles after done rises: the last decision lands on the
+* same edge as done, so the code is read from the record once it has settled.
+bdone done_copy 0 v=v(done)
+rdone done_copy done_late 1meg
+cdone done_late 0 {READ_DELAY / math.log(2) / 1e6:.4e}
+
 * Loosen the tolerance to 1e-3 and keep the usual truncation factor, which ngspice
 * would otherwise cut to 1 for the co-simulation. Together they cut the calibration
 * from about 27 CPU-minutes (scaled from a 1.5 ms run) to about 9 at tt_27C.
-.option reltol=1e-3 xtrtol=7
+.option reltol={reltol} xtrtol=7
 
 .control
-save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.vcore)
-stop when v(done) > {vdd / 2}
-tran 1u {CAL_LIMIT + RESET_RELEASE} 0 5u
-let last = length(time) - 1
-let t_end = time[last]
-let rail = v(xdut.vcore)[last]
-echo "cal_end_s = $&t_end"
-echo "rail_v = $&rail"
-let k = 0
-while k < 7
-  let bit = v(code$&k)[last]
-  echo "code_bit$&k = $&bit"
-  let k = k + 1
-end
-let done_level = v(done)[last]
-echo "done_level = $&done_level"
+save v(done) v(done_late) {codes} v(xdut.vcore) v(xdut.settle) v(xdut.cmp_clk)
++ v(vcm) v(xdut.vcm_rep) v(xdut.xreplica.in_p) v(xdut.xreplica.in_n)
+stop when v(done_late) > {vdd / 2}
+tran 1u {CAL_LIMIT + RESET_RELEASE + 2 * READ_DELAY} 0 5u
+write calibration.raw v(done) {codes} v(xdut.vcore) v(xdut.settle) v(xdut.cmp_clk)
++ v(vcm) v(xdut.vcm_rep) v(xdut.xreplica.in_p) v(xdut.xreplica.in_n)
 .endc
 .end
 """
@@ -202,45 +203,79 @@ def value(text, name):
 
 
 def main():
-    # --measure-temp T measures the response at T with the code found at the corner's temperature
-    temperature = None
-    if len(sys.argv) == 3 and sys.argv[1] == "--measure-temp":
-        temperature = float(sys.argv[2])
+    # --reltol R runs the calibration alone at another tolerance, to compare codes
+    reltol = 1e-3
+    calibration_only = False
+    if len(sys.argv) == 3 and sys.argv[1] == "--reltol":
+        reltol = float(sys.argv[2])
+        calibration_only = True
     elif len(sys.argv) != 1:
-        sys.exit("usage: filter_tb.py [--measure-temp T]")
+        sys.exit("usage: filter_tb.py [--reltol R]")
     folder, header, netlist, vdd, vref = environment()
     search_vvp = ROOT / "build/rtl/cal_sar.vvp"
     if not search_vvp.exists():
         sys.exit(f"filter_tb: {search_vvp} is missing; run make rtl")
 
-    # calibrate with the logic until done
-    print("filter_tb: calibration transient", flush=True)
+    # calibrate with the logic until the code has landed
+    print(f"filter_tb: calibration transient, reltol {reltol:g}", flush=True)
     deck = folder / "calibration.sp"
-    deck.write_text(calibration_deck(header, netlist, vdd, vref, search_vvp))
-    text = run(deck, folder / "calibration.log")
-    cal_end = value(text, "cal_end_s")
-    done = value(text, "done_level") > vdd / 2
-    code = sum((value(text, f"code_bit{k}") > vdd / 2) << k for k in range(7))
-    print(f"code = {code}")
-    print(f"cal_rail_v = {value(text, 'rail_v'):.5f}")
-    print(f"cal_ms = {(cal_end - RESET_RELEASE) * 1e3:.3f}")
-    if not done:
-        sys.exit("filter_tb: done did not rise within the calibration limit")
+    deck.write_text(calibration_deck(header, netlist, vdd, vref, search_vvp, reltol))
+    run(deck, folder / "calibration.log")
+    code = report_calibration(folder, vdd)
+    if calibration_only:
+        report_cpu()
+        return
 
     # hold the code and measure
     # The co-simulation only runs on an input event, so the held logic is its kit
     # buffers tied to the levels it leaves after done, in the same device order.
     print(f"filter_tb: measurement at code {code}", flush=True)
-    held = folder / "cells_held.spice"
+    held = (folder / "cells_held.spice").resolve()
     held.write_text(held_netlist(netlist, code))
     deck = folder / "measurement.sp"
-    deck.write_text(measurement_deck(header, held, vdd, vref, temperature))
+    deck.write_text(measurement_deck(header, held, vdd, vref))
     text = run(deck, folder / "measurement.log")
-    report(folder, text, vdd, temperature)
+    report(folder, text, vdd)
+
+    # warm the part by 10 K with the code held, for the drift of the cutoff
+    warm = float(os.environ.get("SIGNOFF_TEMP", "nan")) + WARM_KELVIN
+    if not math.isfinite(warm):
+        sys.exit("filter_tb: SIGNOFF_TEMP is missing")
+    print(f"filter_tb: response at {warm:g} C with code {code}", flush=True)
+    (folder / "warm").mkdir(exist_ok=True)
+    deck = folder / "warm" / "measurement.sp"
+    deck.write_text(measurement_deck(header, held, vdd, vref, warm))
+    text = run(deck, folder / "warm" / "measurement.log")
+    ac = raw.read(folder / "warm" / "ac.raw")[0]
+    print(f"warm_temp_c = {warm:g}")
+    print(f"cutoff_warm_hz = {figures.cutoff_hz(ac['frequency'].real, ac['vout']):.3f}")
     report_cpu()
 
 
-def report(folder, text, vdd, temperature):
+def report_calibration(folder, vdd):
+    """Print the code read after it has landed, the calibration time and the trials' common mode."""
+    record = raw.read(folder / "calibration.raw")[0]
+    time = record["time"].real
+    bits = [record[f"v(code{k})"].real for k in range(7)]
+    try:
+        code, t_done = figures.code_after_done(time, record["v(done)"].real, bits, vdd / 2, READ_DELAY - PERIOD)
+    except figures.MeasureError as error:
+        sys.exit(f"filter_tb: {error} within {CAL_LIMIT * 1e3:g} ms of reset release")
+    gate_cm = (record["v(xdut.xreplica.in_p)"].real + record["v(xdut.xreplica.in_n)"].real) / 2
+    errors = figures.trial_common_mode_errors(time, record["v(xdut.settle)"].real,
+                                              record["v(xdut.cmp_clk)"].real, gate_cm,
+                                              record["v(vcm)"].real, vdd / 2)
+    if len(errors) != 7:
+        sys.exit(f"filter_tb: {len(errors)} trials in the record, expected 7")
+    print(f"code = {code}")
+    print(f"cal_rail_v = {np.interp(t_done + READ_DELAY - PERIOD, time, record['v(xdut.vcore)'].real):.5f}")
+    print(f"cal_ms = {(t_done - RESET_RELEASE) * 1e3:.3f}")
+    print("trial_cm_errors_mv = " + " ".join(f"{1e3 * error:.3f}" for error in errors))
+    print(f"trial_cm_error_mv = {1e3 * max(abs(error) for error in errors):.3f}")
+    return code
+
+
+def report(folder, text, vdd):
     """Print the figures of the measurement deck."""
     print(f"rail_v = {value(text, 'rail_v'):.5f}")
     print(f"offset_mv = {value(text, 'offset_v') * 1e3:.4f}")
@@ -251,9 +286,6 @@ def report(folder, text, vdd, temperature):
     print(f"gain10_db = {figures.gain_at(frequency, response, 10.0):.4f}")
     print(f"cutoff_hz = {figures.cutoff_hz(frequency, response):.3f}")
     print(f"atten500_db = {figures.attenuation_db(frequency, response):.3f}")
-    if temperature is not None:
-        print(f"measure_temp_c = {temperature}")
-        return
 
     noise = raw.read(folder / "noise.raw")[0]
     density = noise["inoise_spectrum"].real

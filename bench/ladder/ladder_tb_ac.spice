@@ -1,7 +1,6 @@
 * ladder ac response at a fixed rail
 
 .param rail=0.56
-.include netlist/fddta.spice
 .include netlist/ladder.spice
 
 xdut ip in op on vcore 0 ladder

@@ -1,6 +1,5 @@
 * arum_gyre start-up: supply ramp to a settled rail and output common mode
 
-.include netlist/fddta.spice
 .include netlist/ladder.spice
 .include netlist/arum_gyre.spice
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
@@ -18,8 +17,10 @@ vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 15.2538u 30.5176u)
 rclk clk_src clk 1k
 
 * input at vcm through 100 kOhm a side, output load
-rsp vcm in_p 100k
-rsn vcm in_n 100k
+* the source senses vcm without loading it, as a preceding stage's common-mode loop would
+ecm cm_src 0 vcm 0 1
+rsp cm_src in_p 100k
+rsn cm_src in_n 100k
 clp out_p 0 2p
 cln out_n 0 2p
 

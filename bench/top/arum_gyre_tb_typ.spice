@@ -1,6 +1,5 @@
 * arum_gyre typical transient: supply ramp, calibration, 25 Hz tone
 
-.include netlist/fddta.spice
 .include netlist/ladder.spice
 .include netlist/arum_gyre.spice
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
@@ -19,10 +18,12 @@ rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 15.2538u 30.5176u 660)
 rclk clk_src clk 1k
 
-* 20 mV peak differential tone from 21 ms, 100 kOhm a side around vcm
-vsig sig 0 dc 0 sin(0 20m 25 21m)
-esp sp vcm sig 0 0.5
-esn sn vcm sig 0 -0.5
+* 20 mV peak differential tone from 19 ms, just after done, 100 kOhm a side around vcm
+vsig sig 0 dc 0 sin(0 20m 25 19m)
+* the source senses vcm without loading it, as a preceding stage's common-mode loop would
+ecm cm_src 0 vcm 0 1
+esp sp cm_src sig 0 0.5
+esn sn cm_src sig 0 -0.5
 rsp sp in_p 100k
 rsn sn in_n 100k
 
@@ -36,7 +37,7 @@ cln out_n 0 2p
 
 .control
 save v(out_p) v(out_n) v(done) v(xdut.vcore) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 2u 81m 0 20u
+tran 2u 65m 0 20u
 
 * calibration
 meas tran done_s when v(done)=0.6 rise=1
@@ -51,10 +52,11 @@ meas tran rail_v find v(xdut.vcore) at=20m
 
 * tone gain over the last period
 let vout = v(out_p) - v(out_n)
-let vsin = vout * sin(2 * pi * 25 * (time - 21m))
-let vcos = vout * cos(2 * pi * 25 * (time - 21m))
-meas tran as integ vsin from=41m to=81m
-meas tran ac integ vcos from=41m to=81m
+* one period from 25 ms, when the ladder has long settled from the tone's start
+let vsin = vout * sin(2 * pi * 25 * (time - 19m))
+let vcos = vout * cos(2 * pi * 25 * (time - 19m))
+meas tran as integ vsin from=25m to=65m
+meas tran ac integ vcos from=25m to=65m
 let amplitude = 2 / 40m * sqrt(as^2 + ac^2)
 let gain25_db = 20 * log10(amplitude / 20m)
 print gain25_db
