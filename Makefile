@@ -6,9 +6,9 @@ CONFIG := signoff/arum_gyre.toml
 CORNER ?= tt_27C
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv typ ac ota-sweep check test
+.PHONY: all venv typ ac ota-sweep crossings cal-reltol check test
 
-all: venv rtl
+all: venv rtl layout
 
 # python environment for the measurement code
 venv: build/venv/.done
@@ -28,6 +28,24 @@ ota-sweep:
 	    $(SIM) ota_sweep --corner $$corner --out build/ota_sweep/$$corner || exit 1; \
 	done
 	$(PYTHON) bench/ota/ota_sweep_report.py doc/ota_sweep.rst
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := bench/crossings/crossings.toml
+CROSSING_CORNERS := ss_0C_1v32 ff_70C_1v08 ff_wcs ss_bcs
+CROSSING_BENCHES := ota_sweep ladder_ac vcm_cal_step replica_ramp comparator_offset dac_dc regulator regulator_dc startup
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        echo "crossings: $$bench at $$corner"; \
+	        signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
+	            > build/crossings/$$corner.$$bench.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
+	    done; \
+	done
+
+# the filter bench's calibration at reltol 1e-4, to compare its code with CI's
+cal-reltol: all
+	signoff sim bench/filter/reltol.toml filter_reltol --corner tt_27C --samples 0 --out build/reltol/tt_27C
 
 test: venv
 	$(PYTHON) -m pytest -q tests
