@@ -2,185 +2,103 @@
 
 .subckt dac vref code0 code1 code2 code3 code4 code5 code6 code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 vset vss
 
-* Every string element is the same rhigh unit, so each tap is an exact fraction of
-* vref whatever the sheet and head resistance. The ends need 1/3 and 2/3 of a unit:
-* three units in parallel, and two in series beside one.
+* The end sections are built of double units rather than long segments, so that every
+* tap stays the same fraction of vref at every corner. A rhigh value is a sheet part,
+* which follows the process corner, plus a head part (160 Ohm um / w), which does not,
+* and only an element whose two parts are the same multiple of the unit's tracks it.
 * unit 1u x 16u, 23.8 kOhm: 508 units make 12 MOhm (50 nA), and 16 um2 keeps the
 * mismatch of one unit near 1 %
+* double unit 0.5u x 14.61u: heads and sheet both twice the unit's
 
 * string bottom, 169 1/3 units from vss to t0
-xrb0_0 vss sb0 vss rhigh w=1u l=16u b=0
-xrb0_1 vss sb0 vss rhigh w=1u l=16u b=0
-xrb0_2 vss sb0 vss rhigh w=1u l=16u b=0
-xrb1 sb0 sb1 vss rhigh w=1u l=16u b=0
-xrb2 sb1 sb2 vss rhigh w=1u l=16u b=0
-xrb3 sb2 sb3 vss rhigh w=1u l=16u b=0
-xrb4 sb3 sb4 vss rhigh w=1u l=16u b=0
-xrb5 sb4 sb5 vss rhigh w=1u l=16u b=0
-xrb6 sb5 sb6 vss rhigh w=1u l=16u b=0
-xrb7 sb6 sb7 vss rhigh w=1u l=16u b=0
-xrb8 sb7 sb8 vss rhigh w=1u l=16u b=0
-xrb9 sb8 sb9 vss rhigh w=1u l=16u b=0
-xrb10 sb9 sb10 vss rhigh w=1u l=16u b=0
-xrb11 sb10 sb11 vss rhigh w=1u l=16u b=0
-xrb12 sb11 sb12 vss rhigh w=1u l=16u b=0
-xrb13 sb12 sb13 vss rhigh w=1u l=16u b=0
-xrb14 sb13 sb14 vss rhigh w=1u l=16u b=0
-xrb15 sb14 sb15 vss rhigh w=1u l=16u b=0
-xrb16 sb15 sb16 vss rhigh w=1u l=16u b=0
-xrb17 sb16 sb17 vss rhigh w=1u l=16u b=0
-xrb18 sb17 sb18 vss rhigh w=1u l=16u b=0
-xrb19 sb18 sb19 vss rhigh w=1u l=16u b=0
-xrb20 sb19 sb20 vss rhigh w=1u l=16u b=0
-xrb21 sb20 sb21 vss rhigh w=1u l=16u b=0
-xrb22 sb21 sb22 vss rhigh w=1u l=16u b=0
-xrb23 sb22 sb23 vss rhigh w=1u l=16u b=0
-xrb24 sb23 sb24 vss rhigh w=1u l=16u b=0
-xrb25 sb24 sb25 vss rhigh w=1u l=16u b=0
-xrb26 sb25 sb26 vss rhigh w=1u l=16u b=0
-xrb27 sb26 sb27 vss rhigh w=1u l=16u b=0
-xrb28 sb27 sb28 vss rhigh w=1u l=16u b=0
-xrb29 sb28 sb29 vss rhigh w=1u l=16u b=0
-xrb30 sb29 sb30 vss rhigh w=1u l=16u b=0
-xrb31 sb30 sb31 vss rhigh w=1u l=16u b=0
-xrb32 sb31 sb32 vss rhigh w=1u l=16u b=0
-xrb33 sb32 sb33 vss rhigh w=1u l=16u b=0
-xrb34 sb33 sb34 vss rhigh w=1u l=16u b=0
-xrb35 sb34 sb35 vss rhigh w=1u l=16u b=0
-xrb36 sb35 sb36 vss rhigh w=1u l=16u b=0
-xrb37 sb36 sb37 vss rhigh w=1u l=16u b=0
-xrb38 sb37 sb38 vss rhigh w=1u l=16u b=0
-xrb39 sb38 sb39 vss rhigh w=1u l=16u b=0
-xrb40 sb39 sb40 vss rhigh w=1u l=16u b=0
-xrb41 sb40 sb41 vss rhigh w=1u l=16u b=0
-xrb42 sb41 sb42 vss rhigh w=1u l=16u b=0
-xrb43 sb42 sb43 vss rhigh w=1u l=16u b=0
-xrb44 sb43 sb44 vss rhigh w=1u l=16u b=0
-xrb45 sb44 sb45 vss rhigh w=1u l=16u b=0
-xrb46 sb45 sb46 vss rhigh w=1u l=16u b=0
-xrb47 sb46 sb47 vss rhigh w=1u l=16u b=0
-xrb48 sb47 sb48 vss rhigh w=1u l=16u b=0
-xrb49 sb48 sb49 vss rhigh w=1u l=16u b=0
-xrb50 sb49 sb50 vss rhigh w=1u l=16u b=0
-xrb51 sb50 sb51 vss rhigh w=1u l=16u b=0
-xrb52 sb51 sb52 vss rhigh w=1u l=16u b=0
-xrb53 sb52 sb53 vss rhigh w=1u l=16u b=0
-xrb54 sb53 sb54 vss rhigh w=1u l=16u b=0
-xrb55 sb54 sb55 vss rhigh w=1u l=16u b=0
-xrb56 sb55 sb56 vss rhigh w=1u l=16u b=0
-xrb57 sb56 sb57 vss rhigh w=1u l=16u b=0
-xrb58 sb57 sb58 vss rhigh w=1u l=16u b=0
-xrb59 sb58 sb59 vss rhigh w=1u l=16u b=0
-xrb60 sb59 sb60 vss rhigh w=1u l=16u b=0
-xrb61 sb60 sb61 vss rhigh w=1u l=16u b=0
-xrb62 sb61 sb62 vss rhigh w=1u l=16u b=0
-xrb63 sb62 sb63 vss rhigh w=1u l=16u b=0
-xrb64 sb63 sb64 vss rhigh w=1u l=16u b=0
-xrb65 sb64 sb65 vss rhigh w=1u l=16u b=0
-xrb66 sb65 sb66 vss rhigh w=1u l=16u b=0
-xrb67 sb66 sb67 vss rhigh w=1u l=16u b=0
-xrb68 sb67 sb68 vss rhigh w=1u l=16u b=0
-xrb69 sb68 sb69 vss rhigh w=1u l=16u b=0
-xrb70 sb69 sb70 vss rhigh w=1u l=16u b=0
-xrb71 sb70 sb71 vss rhigh w=1u l=16u b=0
-xrb72 sb71 sb72 vss rhigh w=1u l=16u b=0
-xrb73 sb72 sb73 vss rhigh w=1u l=16u b=0
-xrb74 sb73 sb74 vss rhigh w=1u l=16u b=0
-xrb75 sb74 sb75 vss rhigh w=1u l=16u b=0
-xrb76 sb75 sb76 vss rhigh w=1u l=16u b=0
-xrb77 sb76 sb77 vss rhigh w=1u l=16u b=0
-xrb78 sb77 sb78 vss rhigh w=1u l=16u b=0
-xrb79 sb78 sb79 vss rhigh w=1u l=16u b=0
-xrb80 sb79 sb80 vss rhigh w=1u l=16u b=0
-xrb81 sb80 sb81 vss rhigh w=1u l=16u b=0
-xrb82 sb81 sb82 vss rhigh w=1u l=16u b=0
-xrb83 sb82 sb83 vss rhigh w=1u l=16u b=0
-xrb84 sb83 sb84 vss rhigh w=1u l=16u b=0
-xrb85 sb84 sb85 vss rhigh w=1u l=16u b=0
-xrb86 sb85 sb86 vss rhigh w=1u l=16u b=0
-xrb87 sb86 sb87 vss rhigh w=1u l=16u b=0
-xrb88 sb87 sb88 vss rhigh w=1u l=16u b=0
-xrb89 sb88 sb89 vss rhigh w=1u l=16u b=0
-xrb90 sb89 sb90 vss rhigh w=1u l=16u b=0
-xrb91 sb90 sb91 vss rhigh w=1u l=16u b=0
-xrb92 sb91 sb92 vss rhigh w=1u l=16u b=0
-xrb93 sb92 sb93 vss rhigh w=1u l=16u b=0
-xrb94 sb93 sb94 vss rhigh w=1u l=16u b=0
-xrb95 sb94 sb95 vss rhigh w=1u l=16u b=0
-xrb96 sb95 sb96 vss rhigh w=1u l=16u b=0
-xrb97 sb96 sb97 vss rhigh w=1u l=16u b=0
-xrb98 sb97 sb98 vss rhigh w=1u l=16u b=0
-xrb99 sb98 sb99 vss rhigh w=1u l=16u b=0
-xrb100 sb99 sb100 vss rhigh w=1u l=16u b=0
-xrb101 sb100 sb101 vss rhigh w=1u l=16u b=0
-xrb102 sb101 sb102 vss rhigh w=1u l=16u b=0
-xrb103 sb102 sb103 vss rhigh w=1u l=16u b=0
-xrb104 sb103 sb104 vss rhigh w=1u l=16u b=0
-xrb105 sb104 sb105 vss rhigh w=1u l=16u b=0
-xrb106 sb105 sb106 vss rhigh w=1u l=16u b=0
-xrb107 sb106 sb107 vss rhigh w=1u l=16u b=0
-xrb108 sb107 sb108 vss rhigh w=1u l=16u b=0
-xrb109 sb108 sb109 vss rhigh w=1u l=16u b=0
-xrb110 sb109 sb110 vss rhigh w=1u l=16u b=0
-xrb111 sb110 sb111 vss rhigh w=1u l=16u b=0
-xrb112 sb111 sb112 vss rhigh w=1u l=16u b=0
-xrb113 sb112 sb113 vss rhigh w=1u l=16u b=0
-xrb114 sb113 sb114 vss rhigh w=1u l=16u b=0
-xrb115 sb114 sb115 vss rhigh w=1u l=16u b=0
-xrb116 sb115 sb116 vss rhigh w=1u l=16u b=0
-xrb117 sb116 sb117 vss rhigh w=1u l=16u b=0
-xrb118 sb117 sb118 vss rhigh w=1u l=16u b=0
-xrb119 sb118 sb119 vss rhigh w=1u l=16u b=0
-xrb120 sb119 sb120 vss rhigh w=1u l=16u b=0
-xrb121 sb120 sb121 vss rhigh w=1u l=16u b=0
-xrb122 sb121 sb122 vss rhigh w=1u l=16u b=0
-xrb123 sb122 sb123 vss rhigh w=1u l=16u b=0
-xrb124 sb123 sb124 vss rhigh w=1u l=16u b=0
-xrb125 sb124 sb125 vss rhigh w=1u l=16u b=0
-xrb126 sb125 sb126 vss rhigh w=1u l=16u b=0
-xrb127 sb126 sb127 vss rhigh w=1u l=16u b=0
-xrb128 sb127 sb128 vss rhigh w=1u l=16u b=0
-xrb129 sb128 sb129 vss rhigh w=1u l=16u b=0
-xrb130 sb129 sb130 vss rhigh w=1u l=16u b=0
-xrb131 sb130 sb131 vss rhigh w=1u l=16u b=0
-xrb132 sb131 sb132 vss rhigh w=1u l=16u b=0
-xrb133 sb132 sb133 vss rhigh w=1u l=16u b=0
-xrb134 sb133 sb134 vss rhigh w=1u l=16u b=0
-xrb135 sb134 sb135 vss rhigh w=1u l=16u b=0
-xrb136 sb135 sb136 vss rhigh w=1u l=16u b=0
-xrb137 sb136 sb137 vss rhigh w=1u l=16u b=0
-xrb138 sb137 sb138 vss rhigh w=1u l=16u b=0
-xrb139 sb138 sb139 vss rhigh w=1u l=16u b=0
-xrb140 sb139 sb140 vss rhigh w=1u l=16u b=0
-xrb141 sb140 sb141 vss rhigh w=1u l=16u b=0
-xrb142 sb141 sb142 vss rhigh w=1u l=16u b=0
-xrb143 sb142 sb143 vss rhigh w=1u l=16u b=0
-xrb144 sb143 sb144 vss rhigh w=1u l=16u b=0
-xrb145 sb144 sb145 vss rhigh w=1u l=16u b=0
-xrb146 sb145 sb146 vss rhigh w=1u l=16u b=0
-xrb147 sb146 sb147 vss rhigh w=1u l=16u b=0
-xrb148 sb147 sb148 vss rhigh w=1u l=16u b=0
-xrb149 sb148 sb149 vss rhigh w=1u l=16u b=0
-xrb150 sb149 sb150 vss rhigh w=1u l=16u b=0
-xrb151 sb150 sb151 vss rhigh w=1u l=16u b=0
-xrb152 sb151 sb152 vss rhigh w=1u l=16u b=0
-xrb153 sb152 sb153 vss rhigh w=1u l=16u b=0
-xrb154 sb153 sb154 vss rhigh w=1u l=16u b=0
-xrb155 sb154 sb155 vss rhigh w=1u l=16u b=0
-xrb156 sb155 sb156 vss rhigh w=1u l=16u b=0
-xrb157 sb156 sb157 vss rhigh w=1u l=16u b=0
-xrb158 sb157 sb158 vss rhigh w=1u l=16u b=0
-xrb159 sb158 sb159 vss rhigh w=1u l=16u b=0
-xrb160 sb159 sb160 vss rhigh w=1u l=16u b=0
-xrb161 sb160 sb161 vss rhigh w=1u l=16u b=0
-xrb162 sb161 sb162 vss rhigh w=1u l=16u b=0
-xrb163 sb162 sb163 vss rhigh w=1u l=16u b=0
-xrb164 sb163 sb164 vss rhigh w=1u l=16u b=0
-xrb165 sb164 sb165 vss rhigh w=1u l=16u b=0
-xrb166 sb165 sb166 vss rhigh w=1u l=16u b=0
-xrb167 sb166 sb167 vss rhigh w=1u l=16u b=0
-xrb168 sb167 sb168 vss rhigh w=1u l=16u b=0
-xrb169 sb168 t0 vss rhigh w=1u l=16u b=0
+* 4/3 unit: 0.75u wide for 4/3 of the heads. It is 0.18u shorter than an exact 4/3 unit
+* to take back the sheet that the 84 doubles carry above two units (14.61u on the 5 nm
+* grid against 14.609u).
+xrb0 vss sb1 vss rhigh w=0.75u l=15.36u b=0
+xrb1 sb1 sb2 vss rhigh w=0.5u l=14.61u b=0
+xrb2 sb2 sb3 vss rhigh w=0.5u l=14.61u b=0
+xrb3 sb3 sb4 vss rhigh w=0.5u l=14.61u b=0
+xrb4 sb4 sb5 vss rhigh w=0.5u l=14.61u b=0
+xrb5 sb5 sb6 vss rhigh w=0.5u l=14.61u b=0
+xrb6 sb6 sb7 vss rhigh w=0.5u l=14.61u b=0
+xrb7 sb7 sb8 vss rhigh w=0.5u l=14.61u b=0
+xrb8 sb8 sb9 vss rhigh w=0.5u l=14.61u b=0
+xrb9 sb9 sb10 vss rhigh w=0.5u l=14.61u b=0
+xrb10 sb10 sb11 vss rhigh w=0.5u l=14.61u b=0
+xrb11 sb11 sb12 vss rhigh w=0.5u l=14.61u b=0
+xrb12 sb12 sb13 vss rhigh w=0.5u l=14.61u b=0
+xrb13 sb13 sb14 vss rhigh w=0.5u l=14.61u b=0
+xrb14 sb14 sb15 vss rhigh w=0.5u l=14.61u b=0
+xrb15 sb15 sb16 vss rhigh w=0.5u l=14.61u b=0
+xrb16 sb16 sb17 vss rhigh w=0.5u l=14.61u b=0
+xrb17 sb17 sb18 vss rhigh w=0.5u l=14.61u b=0
+xrb18 sb18 sb19 vss rhigh w=0.5u l=14.61u b=0
+xrb19 sb19 sb20 vss rhigh w=0.5u l=14.61u b=0
+xrb20 sb20 sb21 vss rhigh w=0.5u l=14.61u b=0
+xrb21 sb21 sb22 vss rhigh w=0.5u l=14.61u b=0
+xrb22 sb22 sb23 vss rhigh w=0.5u l=14.61u b=0
+xrb23 sb23 sb24 vss rhigh w=0.5u l=14.61u b=0
+xrb24 sb24 sb25 vss rhigh w=0.5u l=14.61u b=0
+xrb25 sb25 sb26 vss rhigh w=0.5u l=14.61u b=0
+xrb26 sb26 sb27 vss rhigh w=0.5u l=14.61u b=0
+xrb27 sb27 sb28 vss rhigh w=0.5u l=14.61u b=0
+xrb28 sb28 sb29 vss rhigh w=0.5u l=14.61u b=0
+xrb29 sb29 sb30 vss rhigh w=0.5u l=14.61u b=0
+xrb30 sb30 sb31 vss rhigh w=0.5u l=14.61u b=0
+xrb31 sb31 sb32 vss rhigh w=0.5u l=14.61u b=0
+xrb32 sb32 sb33 vss rhigh w=0.5u l=14.61u b=0
+xrb33 sb33 sb34 vss rhigh w=0.5u l=14.61u b=0
+xrb34 sb34 sb35 vss rhigh w=0.5u l=14.61u b=0
+xrb35 sb35 sb36 vss rhigh w=0.5u l=14.61u b=0
+xrb36 sb36 sb37 vss rhigh w=0.5u l=14.61u b=0
+xrb37 sb37 sb38 vss rhigh w=0.5u l=14.61u b=0
+xrb38 sb38 sb39 vss rhigh w=0.5u l=14.61u b=0
+xrb39 sb39 sb40 vss rhigh w=0.5u l=14.61u b=0
+xrb40 sb40 sb41 vss rhigh w=0.5u l=14.61u b=0
+xrb41 sb41 sb42 vss rhigh w=0.5u l=14.61u b=0
+xrb42 sb42 sb43 vss rhigh w=0.5u l=14.61u b=0
+xrb43 sb43 sb44 vss rhigh w=0.5u l=14.61u b=0
+xrb44 sb44 sb45 vss rhigh w=0.5u l=14.61u b=0
+xrb45 sb45 sb46 vss rhigh w=0.5u l=14.61u b=0
+xrb46 sb46 sb47 vss rhigh w=0.5u l=14.61u b=0
+xrb47 sb47 sb48 vss rhigh w=0.5u l=14.61u b=0
+xrb48 sb48 sb49 vss rhigh w=0.5u l=14.61u b=0
+xrb49 sb49 sb50 vss rhigh w=0.5u l=14.61u b=0
+xrb50 sb50 sb51 vss rhigh w=0.5u l=14.61u b=0
+xrb51 sb51 sb52 vss rhigh w=0.5u l=14.61u b=0
+xrb52 sb52 sb53 vss rhigh w=0.5u l=14.61u b=0
+xrb53 sb53 sb54 vss rhigh w=0.5u l=14.61u b=0
+xrb54 sb54 sb55 vss rhigh w=0.5u l=14.61u b=0
+xrb55 sb55 sb56 vss rhigh w=0.5u l=14.61u b=0
+xrb56 sb56 sb57 vss rhigh w=0.5u l=14.61u b=0
+xrb57 sb57 sb58 vss rhigh w=0.5u l=14.61u b=0
+xrb58 sb58 sb59 vss rhigh w=0.5u l=14.61u b=0
+xrb59 sb59 sb60 vss rhigh w=0.5u l=14.61u b=0
+xrb60 sb60 sb61 vss rhigh w=0.5u l=14.61u b=0
+xrb61 sb61 sb62 vss rhigh w=0.5u l=14.61u b=0
+xrb62 sb62 sb63 vss rhigh w=0.5u l=14.61u b=0
+xrb63 sb63 sb64 vss rhigh w=0.5u l=14.61u b=0
+xrb64 sb64 sb65 vss rhigh w=0.5u l=14.61u b=0
+xrb65 sb65 sb66 vss rhigh w=0.5u l=14.61u b=0
+xrb66 sb66 sb67 vss rhigh w=0.5u l=14.61u b=0
+xrb67 sb67 sb68 vss rhigh w=0.5u l=14.61u b=0
+xrb68 sb68 sb69 vss rhigh w=0.5u l=14.61u b=0
+xrb69 sb69 sb70 vss rhigh w=0.5u l=14.61u b=0
+xrb70 sb70 sb71 vss rhigh w=0.5u l=14.61u b=0
+xrb71 sb71 sb72 vss rhigh w=0.5u l=14.61u b=0
+xrb72 sb72 sb73 vss rhigh w=0.5u l=14.61u b=0
+xrb73 sb73 sb74 vss rhigh w=0.5u l=14.61u b=0
+xrb74 sb74 sb75 vss rhigh w=0.5u l=14.61u b=0
+xrb75 sb75 sb76 vss rhigh w=0.5u l=14.61u b=0
+xrb76 sb76 sb77 vss rhigh w=0.5u l=14.61u b=0
+xrb77 sb77 sb78 vss rhigh w=0.5u l=14.61u b=0
+xrb78 sb78 sb79 vss rhigh w=0.5u l=14.61u b=0
+xrb79 sb79 sb80 vss rhigh w=0.5u l=14.61u b=0
+xrb80 sb80 sb81 vss rhigh w=0.5u l=14.61u b=0
+xrb81 sb81 sb82 vss rhigh w=0.5u l=14.61u b=0
+xrb82 sb82 sb83 vss rhigh w=0.5u l=14.61u b=0
+xrb83 sb83 sb84 vss rhigh w=0.5u l=14.61u b=0
+xrb84 sb84 t0 vss rhigh w=0.5u l=14.61u b=0
 
 * string taps t0 to t127, one unit each
 xrt0 t0 t1 vss rhigh w=1u l=16u b=0
@@ -312,220 +230,113 @@ xrt125 t125 t126 vss rhigh w=1u l=16u b=0
 xrt126 t126 t127 vss rhigh w=1u l=16u b=0
 
 * string top, 211 2/3 units from t127 to vref
-xrs1 t127 st1 vss rhigh w=1u l=16u b=0
-xrs2 st1 st2 vss rhigh w=1u l=16u b=0
-xrs3 st2 st3 vss rhigh w=1u l=16u b=0
-xrs4 st3 st4 vss rhigh w=1u l=16u b=0
-xrs5 st4 st5 vss rhigh w=1u l=16u b=0
-xrs6 st5 st6 vss rhigh w=1u l=16u b=0
-xrs7 st6 st7 vss rhigh w=1u l=16u b=0
-xrs8 st7 st8 vss rhigh w=1u l=16u b=0
-xrs9 st8 st9 vss rhigh w=1u l=16u b=0
-xrs10 st9 st10 vss rhigh w=1u l=16u b=0
-xrs11 st10 st11 vss rhigh w=1u l=16u b=0
-xrs12 st11 st12 vss rhigh w=1u l=16u b=0
-xrs13 st12 st13 vss rhigh w=1u l=16u b=0
-xrs14 st13 st14 vss rhigh w=1u l=16u b=0
-xrs15 st14 st15 vss rhigh w=1u l=16u b=0
-xrs16 st15 st16 vss rhigh w=1u l=16u b=0
-xrs17 st16 st17 vss rhigh w=1u l=16u b=0
-xrs18 st17 st18 vss rhigh w=1u l=16u b=0
-xrs19 st18 st19 vss rhigh w=1u l=16u b=0
-xrs20 st19 st20 vss rhigh w=1u l=16u b=0
-xrs21 st20 st21 vss rhigh w=1u l=16u b=0
-xrs22 st21 st22 vss rhigh w=1u l=16u b=0
-xrs23 st22 st23 vss rhigh w=1u l=16u b=0
-xrs24 st23 st24 vss rhigh w=1u l=16u b=0
-xrs25 st24 st25 vss rhigh w=1u l=16u b=0
-xrs26 st25 st26 vss rhigh w=1u l=16u b=0
-xrs27 st26 st27 vss rhigh w=1u l=16u b=0
-xrs28 st27 st28 vss rhigh w=1u l=16u b=0
-xrs29 st28 st29 vss rhigh w=1u l=16u b=0
-xrs30 st29 st30 vss rhigh w=1u l=16u b=0
-xrs31 st30 st31 vss rhigh w=1u l=16u b=0
-xrs32 st31 st32 vss rhigh w=1u l=16u b=0
-xrs33 st32 st33 vss rhigh w=1u l=16u b=0
-xrs34 st33 st34 vss rhigh w=1u l=16u b=0
-xrs35 st34 st35 vss rhigh w=1u l=16u b=0
-xrs36 st35 st36 vss rhigh w=1u l=16u b=0
-xrs37 st36 st37 vss rhigh w=1u l=16u b=0
-xrs38 st37 st38 vss rhigh w=1u l=16u b=0
-xrs39 st38 st39 vss rhigh w=1u l=16u b=0
-xrs40 st39 st40 vss rhigh w=1u l=16u b=0
-xrs41 st40 st41 vss rhigh w=1u l=16u b=0
-xrs42 st41 st42 vss rhigh w=1u l=16u b=0
-xrs43 st42 st43 vss rhigh w=1u l=16u b=0
-xrs44 st43 st44 vss rhigh w=1u l=16u b=0
-xrs45 st44 st45 vss rhigh w=1u l=16u b=0
-xrs46 st45 st46 vss rhigh w=1u l=16u b=0
-xrs47 st46 st47 vss rhigh w=1u l=16u b=0
-xrs48 st47 st48 vss rhigh w=1u l=16u b=0
-xrs49 st48 st49 vss rhigh w=1u l=16u b=0
-xrs50 st49 st50 vss rhigh w=1u l=16u b=0
-xrs51 st50 st51 vss rhigh w=1u l=16u b=0
-xrs52 st51 st52 vss rhigh w=1u l=16u b=0
-xrs53 st52 st53 vss rhigh w=1u l=16u b=0
-xrs54 st53 st54 vss rhigh w=1u l=16u b=0
-xrs55 st54 st55 vss rhigh w=1u l=16u b=0
-xrs56 st55 st56 vss rhigh w=1u l=16u b=0
-xrs57 st56 st57 vss rhigh w=1u l=16u b=0
-xrs58 st57 st58 vss rhigh w=1u l=16u b=0
-xrs59 st58 st59 vss rhigh w=1u l=16u b=0
-xrs60 st59 st60 vss rhigh w=1u l=16u b=0
-xrs61 st60 st61 vss rhigh w=1u l=16u b=0
-xrs62 st61 st62 vss rhigh w=1u l=16u b=0
-xrs63 st62 st63 vss rhigh w=1u l=16u b=0
-xrs64 st63 st64 vss rhigh w=1u l=16u b=0
-xrs65 st64 st65 vss rhigh w=1u l=16u b=0
-xrs66 st65 st66 vss rhigh w=1u l=16u b=0
-xrs67 st66 st67 vss rhigh w=1u l=16u b=0
-xrs68 st67 st68 vss rhigh w=1u l=16u b=0
-xrs69 st68 st69 vss rhigh w=1u l=16u b=0
-xrs70 st69 st70 vss rhigh w=1u l=16u b=0
-xrs71 st70 st71 vss rhigh w=1u l=16u b=0
-xrs72 st71 st72 vss rhigh w=1u l=16u b=0
-xrs73 st72 st73 vss rhigh w=1u l=16u b=0
-xrs74 st73 st74 vss rhigh w=1u l=16u b=0
-xrs75 st74 st75 vss rhigh w=1u l=16u b=0
-xrs76 st75 st76 vss rhigh w=1u l=16u b=0
-xrs77 st76 st77 vss rhigh w=1u l=16u b=0
-xrs78 st77 st78 vss rhigh w=1u l=16u b=0
-xrs79 st78 st79 vss rhigh w=1u l=16u b=0
-xrs80 st79 st80 vss rhigh w=1u l=16u b=0
-xrs81 st80 st81 vss rhigh w=1u l=16u b=0
-xrs82 st81 st82 vss rhigh w=1u l=16u b=0
-xrs83 st82 st83 vss rhigh w=1u l=16u b=0
-xrs84 st83 st84 vss rhigh w=1u l=16u b=0
-xrs85 st84 st85 vss rhigh w=1u l=16u b=0
-xrs86 st85 st86 vss rhigh w=1u l=16u b=0
-xrs87 st86 st87 vss rhigh w=1u l=16u b=0
-xrs88 st87 st88 vss rhigh w=1u l=16u b=0
-xrs89 st88 st89 vss rhigh w=1u l=16u b=0
-xrs90 st89 st90 vss rhigh w=1u l=16u b=0
-xrs91 st90 st91 vss rhigh w=1u l=16u b=0
-xrs92 st91 st92 vss rhigh w=1u l=16u b=0
-xrs93 st92 st93 vss rhigh w=1u l=16u b=0
-xrs94 st93 st94 vss rhigh w=1u l=16u b=0
-xrs95 st94 st95 vss rhigh w=1u l=16u b=0
-xrs96 st95 st96 vss rhigh w=1u l=16u b=0
-xrs97 st96 st97 vss rhigh w=1u l=16u b=0
-xrs98 st97 st98 vss rhigh w=1u l=16u b=0
-xrs99 st98 st99 vss rhigh w=1u l=16u b=0
-xrs100 st99 st100 vss rhigh w=1u l=16u b=0
-xrs101 st100 st101 vss rhigh w=1u l=16u b=0
-xrs102 st101 st102 vss rhigh w=1u l=16u b=0
-xrs103 st102 st103 vss rhigh w=1u l=16u b=0
-xrs104 st103 st104 vss rhigh w=1u l=16u b=0
-xrs105 st104 st105 vss rhigh w=1u l=16u b=0
-xrs106 st105 st106 vss rhigh w=1u l=16u b=0
-xrs107 st106 st107 vss rhigh w=1u l=16u b=0
-xrs108 st107 st108 vss rhigh w=1u l=16u b=0
-xrs109 st108 st109 vss rhigh w=1u l=16u b=0
-xrs110 st109 st110 vss rhigh w=1u l=16u b=0
-xrs111 st110 st111 vss rhigh w=1u l=16u b=0
-xrs112 st111 st112 vss rhigh w=1u l=16u b=0
-xrs113 st112 st113 vss rhigh w=1u l=16u b=0
-xrs114 st113 st114 vss rhigh w=1u l=16u b=0
-xrs115 st114 st115 vss rhigh w=1u l=16u b=0
-xrs116 st115 st116 vss rhigh w=1u l=16u b=0
-xrs117 st116 st117 vss rhigh w=1u l=16u b=0
-xrs118 st117 st118 vss rhigh w=1u l=16u b=0
-xrs119 st118 st119 vss rhigh w=1u l=16u b=0
-xrs120 st119 st120 vss rhigh w=1u l=16u b=0
-xrs121 st120 st121 vss rhigh w=1u l=16u b=0
-xrs122 st121 st122 vss rhigh w=1u l=16u b=0
-xrs123 st122 st123 vss rhigh w=1u l=16u b=0
-xrs124 st123 st124 vss rhigh w=1u l=16u b=0
-xrs125 st124 st125 vss rhigh w=1u l=16u b=0
-xrs126 st125 st126 vss rhigh w=1u l=16u b=0
-xrs127 st126 st127 vss rhigh w=1u l=16u b=0
-xrs128 st127 st128 vss rhigh w=1u l=16u b=0
-xrs129 st128 st129 vss rhigh w=1u l=16u b=0
-xrs130 st129 st130 vss rhigh w=1u l=16u b=0
-xrs131 st130 st131 vss rhigh w=1u l=16u b=0
-xrs132 st131 st132 vss rhigh w=1u l=16u b=0
-xrs133 st132 st133 vss rhigh w=1u l=16u b=0
-xrs134 st133 st134 vss rhigh w=1u l=16u b=0
-xrs135 st134 st135 vss rhigh w=1u l=16u b=0
-xrs136 st135 st136 vss rhigh w=1u l=16u b=0
-xrs137 st136 st137 vss rhigh w=1u l=16u b=0
-xrs138 st137 st138 vss rhigh w=1u l=16u b=0
-xrs139 st138 st139 vss rhigh w=1u l=16u b=0
-xrs140 st139 st140 vss rhigh w=1u l=16u b=0
-xrs141 st140 st141 vss rhigh w=1u l=16u b=0
-xrs142 st141 st142 vss rhigh w=1u l=16u b=0
-xrs143 st142 st143 vss rhigh w=1u l=16u b=0
-xrs144 st143 st144 vss rhigh w=1u l=16u b=0
-xrs145 st144 st145 vss rhigh w=1u l=16u b=0
-xrs146 st145 st146 vss rhigh w=1u l=16u b=0
-xrs147 st146 st147 vss rhigh w=1u l=16u b=0
-xrs148 st147 st148 vss rhigh w=1u l=16u b=0
-xrs149 st148 st149 vss rhigh w=1u l=16u b=0
-xrs150 st149 st150 vss rhigh w=1u l=16u b=0
-xrs151 st150 st151 vss rhigh w=1u l=16u b=0
-xrs152 st151 st152 vss rhigh w=1u l=16u b=0
-xrs153 st152 st153 vss rhigh w=1u l=16u b=0
-xrs154 st153 st154 vss rhigh w=1u l=16u b=0
-xrs155 st154 st155 vss rhigh w=1u l=16u b=0
-xrs156 st155 st156 vss rhigh w=1u l=16u b=0
-xrs157 st156 st157 vss rhigh w=1u l=16u b=0
-xrs158 st157 st158 vss rhigh w=1u l=16u b=0
-xrs159 st158 st159 vss rhigh w=1u l=16u b=0
-xrs160 st159 st160 vss rhigh w=1u l=16u b=0
-xrs161 st160 st161 vss rhigh w=1u l=16u b=0
-xrs162 st161 st162 vss rhigh w=1u l=16u b=0
-xrs163 st162 st163 vss rhigh w=1u l=16u b=0
-xrs164 st163 st164 vss rhigh w=1u l=16u b=0
-xrs165 st164 st165 vss rhigh w=1u l=16u b=0
-xrs166 st165 st166 vss rhigh w=1u l=16u b=0
-xrs167 st166 st167 vss rhigh w=1u l=16u b=0
-xrs168 st167 st168 vss rhigh w=1u l=16u b=0
-xrs169 st168 st169 vss rhigh w=1u l=16u b=0
-xrs170 st169 st170 vss rhigh w=1u l=16u b=0
-xrs171 st170 st171 vss rhigh w=1u l=16u b=0
-xrs172 st171 st172 vss rhigh w=1u l=16u b=0
-xrs173 st172 st173 vss rhigh w=1u l=16u b=0
-xrs174 st173 st174 vss rhigh w=1u l=16u b=0
-xrs175 st174 st175 vss rhigh w=1u l=16u b=0
-xrs176 st175 st176 vss rhigh w=1u l=16u b=0
-xrs177 st176 st177 vss rhigh w=1u l=16u b=0
-xrs178 st177 st178 vss rhigh w=1u l=16u b=0
-xrs179 st178 st179 vss rhigh w=1u l=16u b=0
-xrs180 st179 st180 vss rhigh w=1u l=16u b=0
-xrs181 st180 st181 vss rhigh w=1u l=16u b=0
-xrs182 st181 st182 vss rhigh w=1u l=16u b=0
-xrs183 st182 st183 vss rhigh w=1u l=16u b=0
-xrs184 st183 st184 vss rhigh w=1u l=16u b=0
-xrs185 st184 st185 vss rhigh w=1u l=16u b=0
-xrs186 st185 st186 vss rhigh w=1u l=16u b=0
-xrs187 st186 st187 vss rhigh w=1u l=16u b=0
-xrs188 st187 st188 vss rhigh w=1u l=16u b=0
-xrs189 st188 st189 vss rhigh w=1u l=16u b=0
-xrs190 st189 st190 vss rhigh w=1u l=16u b=0
-xrs191 st190 st191 vss rhigh w=1u l=16u b=0
-xrs192 st191 st192 vss rhigh w=1u l=16u b=0
-xrs193 st192 st193 vss rhigh w=1u l=16u b=0
-xrs194 st193 st194 vss rhigh w=1u l=16u b=0
-xrs195 st194 st195 vss rhigh w=1u l=16u b=0
-xrs196 st195 st196 vss rhigh w=1u l=16u b=0
-xrs197 st196 st197 vss rhigh w=1u l=16u b=0
-xrs198 st197 st198 vss rhigh w=1u l=16u b=0
-xrs199 st198 st199 vss rhigh w=1u l=16u b=0
-xrs200 st199 st200 vss rhigh w=1u l=16u b=0
-xrs201 st200 st201 vss rhigh w=1u l=16u b=0
-xrs202 st201 st202 vss rhigh w=1u l=16u b=0
-xrs203 st202 st203 vss rhigh w=1u l=16u b=0
-xrs204 st203 st204 vss rhigh w=1u l=16u b=0
-xrs205 st204 st205 vss rhigh w=1u l=16u b=0
-xrs206 st205 st206 vss rhigh w=1u l=16u b=0
-xrs207 st206 st207 vss rhigh w=1u l=16u b=0
-xrs208 st207 st208 vss rhigh w=1u l=16u b=0
-xrs209 st208 st209 vss rhigh w=1u l=16u b=0
-xrs210 st209 st210 vss rhigh w=1u l=16u b=0
-xrs211 st210 st211 vss rhigh w=1u l=16u b=0
-xrs212a st211 vref vss rhigh w=1u l=16u b=0
-xrs212b st211 sm vss rhigh w=1u l=16u b=0
-xrs212c sm vref vss rhigh w=1u l=16u b=0
+xrs1 t127 st1 vss rhigh w=0.5u l=14.61u b=0
+xrs2 st1 st2 vss rhigh w=0.5u l=14.61u b=0
+xrs3 st2 st3 vss rhigh w=0.5u l=14.61u b=0
+xrs4 st3 st4 vss rhigh w=0.5u l=14.61u b=0
+xrs5 st4 st5 vss rhigh w=0.5u l=14.61u b=0
+xrs6 st5 st6 vss rhigh w=0.5u l=14.61u b=0
+xrs7 st6 st7 vss rhigh w=0.5u l=14.61u b=0
+xrs8 st7 st8 vss rhigh w=0.5u l=14.61u b=0
+xrs9 st8 st9 vss rhigh w=0.5u l=14.61u b=0
+xrs10 st9 st10 vss rhigh w=0.5u l=14.61u b=0
+xrs11 st10 st11 vss rhigh w=0.5u l=14.61u b=0
+xrs12 st11 st12 vss rhigh w=0.5u l=14.61u b=0
+xrs13 st12 st13 vss rhigh w=0.5u l=14.61u b=0
+xrs14 st13 st14 vss rhigh w=0.5u l=14.61u b=0
+xrs15 st14 st15 vss rhigh w=0.5u l=14.61u b=0
+xrs16 st15 st16 vss rhigh w=0.5u l=14.61u b=0
+xrs17 st16 st17 vss rhigh w=0.5u l=14.61u b=0
+xrs18 st17 st18 vss rhigh w=0.5u l=14.61u b=0
+xrs19 st18 st19 vss rhigh w=0.5u l=14.61u b=0
+xrs20 st19 st20 vss rhigh w=0.5u l=14.61u b=0
+xrs21 st20 st21 vss rhigh w=0.5u l=14.61u b=0
+xrs22 st21 st22 vss rhigh w=0.5u l=14.61u b=0
+xrs23 st22 st23 vss rhigh w=0.5u l=14.61u b=0
+xrs24 st23 st24 vss rhigh w=0.5u l=14.61u b=0
+xrs25 st24 st25 vss rhigh w=0.5u l=14.61u b=0
+xrs26 st25 st26 vss rhigh w=0.5u l=14.61u b=0
+xrs27 st26 st27 vss rhigh w=0.5u l=14.61u b=0
+xrs28 st27 st28 vss rhigh w=0.5u l=14.61u b=0
+xrs29 st28 st29 vss rhigh w=0.5u l=14.61u b=0
+xrs30 st29 st30 vss rhigh w=0.5u l=14.61u b=0
+xrs31 st30 st31 vss rhigh w=0.5u l=14.61u b=0
+xrs32 st31 st32 vss rhigh w=0.5u l=14.61u b=0
+xrs33 st32 st33 vss rhigh w=0.5u l=14.61u b=0
+xrs34 st33 st34 vss rhigh w=0.5u l=14.61u b=0
+xrs35 st34 st35 vss rhigh w=0.5u l=14.61u b=0
+xrs36 st35 st36 vss rhigh w=0.5u l=14.61u b=0
+xrs37 st36 st37 vss rhigh w=0.5u l=14.61u b=0
+xrs38 st37 st38 vss rhigh w=0.5u l=14.61u b=0
+xrs39 st38 st39 vss rhigh w=0.5u l=14.61u b=0
+xrs40 st39 st40 vss rhigh w=0.5u l=14.61u b=0
+xrs41 st40 st41 vss rhigh w=0.5u l=14.61u b=0
+xrs42 st41 st42 vss rhigh w=0.5u l=14.61u b=0
+xrs43 st42 st43 vss rhigh w=0.5u l=14.61u b=0
+xrs44 st43 st44 vss rhigh w=0.5u l=14.61u b=0
+xrs45 st44 st45 vss rhigh w=0.5u l=14.61u b=0
+xrs46 st45 st46 vss rhigh w=0.5u l=14.61u b=0
+xrs47 st46 st47 vss rhigh w=0.5u l=14.61u b=0
+xrs48 st47 st48 vss rhigh w=0.5u l=14.61u b=0
+xrs49 st48 st49 vss rhigh w=0.5u l=14.61u b=0
+xrs50 st49 st50 vss rhigh w=0.5u l=14.61u b=0
+xrs51 st50 st51 vss rhigh w=0.5u l=14.61u b=0
+xrs52 st51 st52 vss rhigh w=0.5u l=14.61u b=0
+xrs53 st52 st53 vss rhigh w=0.5u l=14.61u b=0
+xrs54 st53 st54 vss rhigh w=0.5u l=14.61u b=0
+xrs55 st54 st55 vss rhigh w=0.5u l=14.61u b=0
+xrs56 st55 st56 vss rhigh w=0.5u l=14.61u b=0
+xrs57 st56 st57 vss rhigh w=0.5u l=14.61u b=0
+xrs58 st57 st58 vss rhigh w=0.5u l=14.61u b=0
+xrs59 st58 st59 vss rhigh w=0.5u l=14.61u b=0
+xrs60 st59 st60 vss rhigh w=0.5u l=14.61u b=0
+xrs61 st60 st61 vss rhigh w=0.5u l=14.61u b=0
+xrs62 st61 st62 vss rhigh w=0.5u l=14.61u b=0
+xrs63 st62 st63 vss rhigh w=0.5u l=14.61u b=0
+xrs64 st63 st64 vss rhigh w=0.5u l=14.61u b=0
+xrs65 st64 st65 vss rhigh w=0.5u l=14.61u b=0
+xrs66 st65 st66 vss rhigh w=0.5u l=14.61u b=0
+xrs67 st66 st67 vss rhigh w=0.5u l=14.61u b=0
+xrs68 st67 st68 vss rhigh w=0.5u l=14.61u b=0
+xrs69 st68 st69 vss rhigh w=0.5u l=14.61u b=0
+xrs70 st69 st70 vss rhigh w=0.5u l=14.61u b=0
+xrs71 st70 st71 vss rhigh w=0.5u l=14.61u b=0
+xrs72 st71 st72 vss rhigh w=0.5u l=14.61u b=0
+xrs73 st72 st73 vss rhigh w=0.5u l=14.61u b=0
+xrs74 st73 st74 vss rhigh w=0.5u l=14.61u b=0
+xrs75 st74 st75 vss rhigh w=0.5u l=14.61u b=0
+xrs76 st75 st76 vss rhigh w=0.5u l=14.61u b=0
+xrs77 st76 st77 vss rhigh w=0.5u l=14.61u b=0
+xrs78 st77 st78 vss rhigh w=0.5u l=14.61u b=0
+xrs79 st78 st79 vss rhigh w=0.5u l=14.61u b=0
+xrs80 st79 st80 vss rhigh w=0.5u l=14.61u b=0
+xrs81 st80 st81 vss rhigh w=0.5u l=14.61u b=0
+xrs82 st81 st82 vss rhigh w=0.5u l=14.61u b=0
+xrs83 st82 st83 vss rhigh w=0.5u l=14.61u b=0
+xrs84 st83 st84 vss rhigh w=0.5u l=14.61u b=0
+xrs85 st84 st85 vss rhigh w=0.5u l=14.61u b=0
+xrs86 st85 st86 vss rhigh w=0.5u l=14.61u b=0
+xrs87 st86 st87 vss rhigh w=0.5u l=14.61u b=0
+xrs88 st87 st88 vss rhigh w=0.5u l=14.61u b=0
+xrs89 st88 st89 vss rhigh w=0.5u l=14.61u b=0
+xrs90 st89 st90 vss rhigh w=0.5u l=14.61u b=0
+xrs91 st90 st91 vss rhigh w=0.5u l=14.61u b=0
+xrs92 st91 st92 vss rhigh w=0.5u l=14.61u b=0
+xrs93 st92 st93 vss rhigh w=0.5u l=14.61u b=0
+xrs94 st93 st94 vss rhigh w=0.5u l=14.61u b=0
+xrs95 st94 st95 vss rhigh w=0.5u l=14.61u b=0
+xrs96 st95 st96 vss rhigh w=0.5u l=14.61u b=0
+xrs97 st96 st97 vss rhigh w=0.5u l=14.61u b=0
+xrs98 st97 st98 vss rhigh w=0.5u l=14.61u b=0
+xrs99 st98 st99 vss rhigh w=0.5u l=14.61u b=0
+xrs100 st99 st100 vss rhigh w=0.5u l=14.61u b=0
+xrs101 st100 st101 vss rhigh w=0.5u l=14.61u b=0
+xrs102 st101 st102 vss rhigh w=0.5u l=14.61u b=0
+xrs103 st102 st103 vss rhigh w=0.5u l=14.61u b=0
+xrs104 st103 st104 vss rhigh w=0.5u l=14.61u b=0
+xrs105 st104 st105 vss rhigh w=0.5u l=14.61u b=0
+* 5/3 unit: 0.6u wide, and 0.17u short for the 105 doubles as at the bottom
+xrs106 st105 vref vss rhigh w=0.6u l=14.905u b=0
 
 * Binary tree, code bit k selects at level k. The switches are thick-oxide nMOS,
 * because thin-oxide ones leak about 50 pA each through the gate at 1.2 V, which
@@ -800,5 +611,30 @@ xm5_3 n6_1 code5 n5_3 vss sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u
 * tree level 6, 2 switches on code6
 xm6_0 vset code_n6 n6_0 vss sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xm6_1 vset code6 n6_1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+
+* tree start values
+* The nodesets are for the simulator. ngspice orders its matrix at the zero start of
+* the operating point, where every switch is off, and at ss_0C a tree node then has
+* less conductance than the absolute pivot threshold (1e-13 S). That ordering left the
+* tree nodes to the end, and its fill-in took a third of the CPU time at ss_0C. The
+* nodesets hold the tree nodes through those first iterations and do not move the
+* solution.
+.nodeset v(n1_0)=0.275 v(n1_1)=0.275 v(n1_2)=0.275 v(n1_3)=0.275 v(n1_4)=0.275 v(n1_5)=0.275 v(n1_6)=0.275 v(n1_7)=0.275
++ v(n1_8)=0.275 v(n1_9)=0.275 v(n1_10)=0.275 v(n1_11)=0.275 v(n1_12)=0.275 v(n1_13)=0.275 v(n1_14)=0.275 v(n1_15)=0.275
++ v(n1_16)=0.275 v(n1_17)=0.275 v(n1_18)=0.275 v(n1_19)=0.275 v(n1_20)=0.275 v(n1_21)=0.275 v(n1_22)=0.275 v(n1_23)=0.275
++ v(n1_24)=0.275 v(n1_25)=0.275 v(n1_26)=0.275 v(n1_27)=0.275 v(n1_28)=0.275 v(n1_29)=0.275 v(n1_30)=0.275 v(n1_31)=0.275
++ v(n1_32)=0.275 v(n1_33)=0.275 v(n1_34)=0.275 v(n1_35)=0.275 v(n1_36)=0.275 v(n1_37)=0.275 v(n1_38)=0.275 v(n1_39)=0.275
++ v(n1_40)=0.275 v(n1_41)=0.275 v(n1_42)=0.275 v(n1_43)=0.275 v(n1_44)=0.275 v(n1_45)=0.275 v(n1_46)=0.275 v(n1_47)=0.275
++ v(n1_48)=0.275 v(n1_49)=0.275 v(n1_50)=0.275 v(n1_51)=0.275 v(n1_52)=0.275 v(n1_53)=0.275 v(n1_54)=0.275 v(n1_55)=0.275
++ v(n1_56)=0.275 v(n1_57)=0.275 v(n1_58)=0.275 v(n1_59)=0.275 v(n1_60)=0.275 v(n1_61)=0.275 v(n1_62)=0.275 v(n1_63)=0.275
++ v(n2_0)=0.275 v(n2_1)=0.275 v(n2_2)=0.275 v(n2_3)=0.275 v(n2_4)=0.275 v(n2_5)=0.275 v(n2_6)=0.275 v(n2_7)=0.275
++ v(n2_8)=0.275 v(n2_9)=0.275 v(n2_10)=0.275 v(n2_11)=0.275 v(n2_12)=0.275 v(n2_13)=0.275 v(n2_14)=0.275 v(n2_15)=0.275
++ v(n2_16)=0.275 v(n2_17)=0.275 v(n2_18)=0.275 v(n2_19)=0.275 v(n2_20)=0.275 v(n2_21)=0.275 v(n2_22)=0.275 v(n2_23)=0.275
++ v(n2_24)=0.275 v(n2_25)=0.275 v(n2_26)=0.275 v(n2_27)=0.275 v(n2_28)=0.275 v(n2_29)=0.275 v(n2_30)=0.275 v(n2_31)=0.275
++ v(n3_0)=0.275 v(n3_1)=0.275 v(n3_2)=0.275 v(n3_3)=0.275 v(n3_4)=0.275 v(n3_5)=0.275 v(n3_6)=0.275 v(n3_7)=0.275
++ v(n3_8)=0.275 v(n3_9)=0.275 v(n3_10)=0.275 v(n3_11)=0.275 v(n3_12)=0.275 v(n3_13)=0.275 v(n3_14)=0.275 v(n3_15)=0.275
++ v(n4_0)=0.275 v(n4_1)=0.275 v(n4_2)=0.275 v(n4_3)=0.275 v(n4_4)=0.275 v(n4_5)=0.275 v(n4_6)=0.275 v(n4_7)=0.275
++ v(n5_0)=0.275 v(n5_1)=0.275 v(n5_2)=0.275 v(n5_3)=0.275
++ v(n6_0)=0.275 v(n6_1)=0.275
 
 .ends dac
