@@ -8,11 +8,12 @@ class RawError(ValueError):
 
 
 class Plot:
-    def __init__(self, name, flags, names, data):
+    def __init__(self, name, flags, names, data, types=None):
         self.name = name
         self.flags = flags
         self.names = names
         self.data = data
+        self.types = types if types is not None else [""] * len(names)
 
     def __getitem__(self, name):
         key = name.lower()
@@ -57,6 +58,7 @@ def _line(blob, position, path):
 def _read_plot(blob, position, path):
     header = {}
     names = []
+    types = []
     while True:
         text, position = _line(blob, position, path)
         if ":" not in text:
@@ -71,6 +73,7 @@ def _read_plot(blob, position, path):
                 if len(fields) < 3:
                     raise RawError(f"{path}: bad variable line {text!r}")
                 names.append(fields[1])
+                types.append(fields[2].lower())
             continue
         if key in ("binary", "values"):
             break
@@ -101,7 +104,7 @@ def _read_plot(blob, position, path):
     if not np.all(np.isfinite(table)):
         raise RawError(f"{path}: data holds values that are not finite")
     data = [table[:, k].copy() for k in range(count)]
-    return Plot(header.get("plotname", ""), flags, names, data), position
+    return Plot(header.get("plotname", ""), flags, names, data, types), position
 
 
 def _count(header, key, path):

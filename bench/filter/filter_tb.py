@@ -23,6 +23,7 @@ CAL_LIMIT = 30e-3
 TONE_HZ = 25.0
 TONE_PEAK = 20e-3
 READ_DELAY = 4 * PERIOD
+SETTLE_TIME = 3e-3
 WARM_KELVIN = 10.0
 
 
@@ -104,13 +105,47 @@ write calibration.raw v(done) {codes} v(xdut.vcore) v(xdut.settle) v(xdut.cmp_cl
 """
 
 
-def measurement_deck(header, netlist, vdd, vref, temperature=None):
+def settle_deck(header, netlist, vdd, vref):
+    # the held circuit from a supply ramp, for the measurement deck's start values
+    return f"""* filter settling at the calibrated code
+{circuit(header, netlist, vdd, vref, ramp=True)}
+vclk clk_src 0 0
+rclk clk_src clk 1k
+vrst rst_src 0 pwl(0 0 {RAMP} {vdd})
+rrst rst_src rst_n 1k
+
+.control
+tran 1u {SETTLE_TIME} 0 20u
+write settle.raw
+.endc
+.end
+"""
+
+
+def nodesets(path):
+    """Start values for every node from the last point of a settling record."""
+    plot = raw.read(path)[0]
+    lines = []
+    for name, kind, values in zip(plot.names, plot.types, plot.data):
+        if kind != "voltage" or "#" in name:
+            continue
+        if name.lower().startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        lines.append(f".nodeset v({name})={values[-1].real:.6g}")
+    if not lines:
+        sys.exit(f"filter_tb: no node voltages in {path}")
+    return "\n".join(lines) + "\n"
+
+
+def measurement_deck(header, netlist, vdd, vref, temperature=None, start=None):
     # a later .temp overrides the header's, for the drift run
     override = f".temp {temperature}" if temperature is not None else ""
     analyses = "" if temperature is not None else ANALYSES
+    starting = f".include {start}" if start is not None else ""
     return f"""* filter measurement at the calibrated code
 {circuit(header, netlist, vdd, vref)}
 {override}
+{starting}
 * clock still and reset released
 vclk clk_src 0 0
 rclk clk_src clk 1k
@@ -194,6 +229,13 @@ def run(deck_path, log_path):
     return text
 
 
+def converged(text, name):
+    # ngspice falls back to a transient operating point silently, which leaves the
+    # slow nodes wherever its short ramp ended
+    if "Transient op started" in text:
+        sys.exit(f"filter_tb: the {name} deck's operating point did not converge")
+
+
 def value(text, name):
     # ngspice's own notes can run on after an echo on the same line
     found = re.findall(rf"^{name} = ([-+0-9.eE]+)", text, re.M)
@@ -232,9 +274,20 @@ def main():
     print(f"filter_tb: measurement at code {code}", flush=True)
     held = (folder / "cells_held.spice").resolve()
     held.write_text(held_netlist(netlist, code))
+
+    # The full-supply operating point does not converge alone at every corner, and
+    # ngspice's transient fallback leaves the slow nodes unsettled, so the
+    # measurement starts from the held circuit settled after a supply ramp.
+    deck = folder / "settle.sp"
+    deck.write_text(settle_deck(header, held, vdd, vref))
+    run(deck, folder / "settle.log")
+    start = (folder / "nodeset.spice").resolve()
+    start.write_text(nodesets(folder / "settle.raw"))
+
     deck = folder / "measurement.sp"
-    deck.write_text(measurement_deck(header, held, vdd, vref))
+    deck.write_text(measurement_deck(header, held, vdd, vref, start=start))
     text = run(deck, folder / "measurement.log")
+    converged(text, "measurement")
     report(folder, text, vdd)
 
     # warm the part by 10 K with the code held, for the drift of the cutoff
@@ -244,8 +297,9 @@ def main():
     print(f"filter_tb: response at {warm:g} C with code {code}", flush=True)
     (folder / "warm").mkdir(exist_ok=True)
     deck = folder / "warm" / "measurement.sp"
-    deck.write_text(measurement_deck(header, held, vdd, vref, warm))
+    deck.write_text(measurement_deck(header, held, vdd, vref, warm, start))
     text = run(deck, folder / "warm" / "measurement.log")
+    converged(text, "warm measurement")
     ac = raw.read(folder / "warm" / "ac.raw")[0]
     print(f"warm_temp_c = {warm:g}")
     print(f"cutoff_warm_hz = {figures.cutoff_hz(ac['frequency'].real, ac['vout']):.3f}")
