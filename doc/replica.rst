@@ -5,7 +5,7 @@ The replica is a Gm-C integrator made of the unit OTA's two input inverters, so 
 Gm follows the ladder's Gm at the same rail. In each calibration trial the
 integrating capacitor is reset to -200 mV, the integrator takes a +16.3 mV
 differential step for 64 cycles of the 32.768 kHz clock, and the comparator reads
-the sign of what is left. The trial ends at zero when Gm over the ladder's 19.1 pF
+the sign of what is left. The trial ends at zero when Gm over the ladder's 38.2 pF
 per side is 4 wc, so ``cmp = 1`` means that Gm/C is high. The reference divider
 (``refdiv``) makes the reset level and the three step voltages from vref, so the
 decision does not depend on vref.
@@ -19,7 +19,7 @@ that conduct in each phase are listed below.
 ============ ========== ================================================================
 Phase        Cycles     Switches on
 ============ ========== ================================================================
-settle       0 to 9     output short, cap_p to vss, cap_n to rst_hi, gates to vcm,
+settle       0 to 9     output short, cap_p to vss, cap_n to rst_hi, gates to vcm_cal,
                         both far plates to step_b
 straight     10 to 41   out_p to cap_p, out_n to cap_n, far_p to step_a, far_n to step_c
 crossed      42 to 73   out_p to cap_n, out_n to cap_p, far_p to step_c, far_n to step_a
@@ -50,7 +50,7 @@ Ports
      - step taps from refdiv
    * - ``vcm``
      - in
-     - input bias from vcm_ref
+     - input bias from vcm_cal (see the replica common-mode source note)
    * - ``settle``, ``settle_n``
      - in
      - settle line and its complement, 0 or vdd
@@ -104,20 +104,21 @@ refdiv holds 55 rhigh segments.
      - Size
      - Reason
    * - input inverters
-     - nMOS 2 x 0.3/120, pMOS 1.5/18
+     - nMOS 2 x 0.6/120, pMOS 3/18
      - the unit OTA's devices, so Gm tracks the ladder
    * - common-mode inverters, four
      - nMOS 8/16 thick oxide, pMOS 8 x 0.75/9
      - no gate tunnelling on the outputs, and an output common mode near 0.55 vcore
    * - tunnelling compensation
-     - 4 x 24/0.13 pMOS on each gate, source, drain and bulk on vcore
-     - returns the input inverter's gate current to within 15 %
+     - 5 x 24/0.13 pMOS on each gate, source, drain and bulk on vcore
+     - returns the input inverter's gate current, so the gates drift by 0.5 mV or
+       less over a trial (four left -1.6 mV at ff_70C, six +2.5 mV)
    * - integrating capacitor
-     - 2 x 4.98 pF, opposite orientation
+     - 2 x 9.81 pF, opposite orientation
      - sized by simulation for a balance at the target at tt
    * - coupling capacitors
      - 20.0 pF each, top plate on the gate
-     - attenuation 0.96 to 0.97 against 0.7 pF of gate
+     - attenuation 0.93 to 0.94 against about 1.4 pF of gate
    * - switches, 19
      - nMOS 0.3/0.13
      - full gate drive at every node (all below 0.5 V), without dummies
@@ -133,7 +134,7 @@ at ff_70C. Their thick-oxide nMOS is weak, so the output common mode stays near
 0.55 vcore at every corner, which is where the input inverters' output conductance
 is lowest at ff_70C.
 
-The integrating capacitor is larger than 9.55 pF less the parasitics. The output
+The integrating capacitor is larger than 19.1 pF less the parasitics. The output
 nodes' own capacitance is held at zero difference in settle and joins the
 capacitor at cycle 10, and at the swap it joins the other plate, so at the balance
 point it counts against the reset charge rather than with it. The value was therefore set so
@@ -181,7 +182,7 @@ The bench prints the following figures.
    * - ``gm_ns``, ``cside_pf``, ``gout_ns``
      - small-signal Gm, capacitance and conductance per side
    * - ``cal_error_pct``
-     - Gm at which the trial would balance, against 4 wc times 19.1 pF at the
+     - Gm at which the trial would balance, against 4 wc times 38.2 pF at the
        corner's capacitor value, valid near the balance code only
 
 Measured figures

@@ -26,9 +26,9 @@ def main(target):
         "   :header-rows: 1",
         "",
         "   * - Corner",
-        "     - Rail for 108 nS (V)",
-        "     - Rail for 120 nS (V)",
-        "     - Rail for 132 nS (V)",
+        "     - Rail for 216 nS (V)",
+        "     - Rail for 240 nS (V)",
+        "     - Rail for 264 nS (V)",
     ]
     tables = []
     for corner in CORNERS:
@@ -37,7 +37,7 @@ def main(target):
             sys.exit(f"ota_sweep_report: {log} is missing")
         text = log.read_text()
         rails = []
-        for name in ("rail_gm108", "rail_gm120", "rail_gm132"):
+        for name in ("rail_gm216", "rail_gm240", "rail_gm264"):
             found = re.findall(rf"^{name} = (\S+)", text, re.M)
             if not found:
                 sys.exit(f"ota_sweep_report: no {name} in {log}")
