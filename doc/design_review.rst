@@ -106,3 +106,95 @@ that is not written yet is named as such, and its item stands in the pending lis
        591 clock edges (about 18.0 ms) after release.
      - cal_logic bench; the typ run starts from a supply ramp and releases reset as
        soon as the supply is valid (done at 18.03 ms at tt_27C)
+   * - L1
+     - In every settle phase the replica's gates took their common mode from
+       vcm_ref, one unit inverter that had to charge the two 20 pF coupling
+       capacitors. At ss_0C its time constant was about 1.2 ms against a 305 us
+       settle, so trial 2 sampled the gates 27.6 mV low and the search ended at
+       code 95 (141 Hz).
+     - fatal
+     - The replica has its own common-mode source, vcm_cal: 32 fingers of the
+       unit inverter, powered while the calibration runs and handing the gates to
+       vcm after done (see the replica common-mode source note).
+     - trial_cm row (the filter bench's worst difference over the seven trials
+       between the gates' common mode at the end of settle and the settled vcm,
+       0.5 mV at most); vcm_cal_step bench
+   * - L2
+     - Replica and ladder did not track at typical (code 72 to 73 where the ladder
+       needed about 65).
+     - serious
+     - After L1 and L10 the whole circuit calibrates within a code or two of the
+       ladder's own 250 Hz rail at each corner (ladder_ac against the code found,
+       README), with the replica's capacitor set to 19.62 pF.
+     - cutoff and cutoff_mismatch rows
+   * - L3
+     - Noise 60.3 uVrms at tt_27C and 83.5 at ff_70C.
+     - serious
+     - Every unit inverter is twice as wide and every node capacitor twice as
+       large, which halves the noise power at the same cutoff and halves the gate
+       tunnelling per unit of Gm.
+     - noise row, schematic (filter bench) and extracted (ladder_noise in the
+       FDDTA's configuration)
+   * - L4
+     - Gain at 25 Hz of -9.32 dB at ff_70C from gate tunnelling and output
+       conductance on the ladder nodes.
+     - serious
+     - The doubled unit raises Gm/Go at ff_70C from about 20 to 40 (ota_sweep),
+       since a gate narrower than about 0.5 um tunnels in proportion to its length
+       only.
+     - main row at ff_70C; ladder_ac bench
+   * - L5
+     - Start-up took 2.26 ms at ss_0C, because the replica's coupling
+       capacitors loaded vcm while reset held the replica in settle.
+     - serious
+     - The replica no longer loads vcm (L1).
+     - startup row
+   * - L6
+     - A mismatch sample stopped with 'timestep too small' in its calibration,
+       and the calibration deck's looser tolerance was not shown to leave the code
+       unchanged.
+     - serious
+     - At tt_27C the calibration at reltol 1e-4 (make cal-reltol, schematic with
+       the FDDTA extracted, 2,683 CPU-seconds) found code 74 with the same
+       common-mode errors to 1 uV as the filter bench's reltol 1e-3 run. Whether
+       a sample still stops is read from the cutoff_mismatch row of each CI run.
+     - cutoff_mismatch row; make cal-reltol
+   * - L7
+     - The regulator's loop was judged with 13 unit OTAs as its load.
+     - serious
+     - The loop, dc and start-up benches of the regulator load vcore with the
+       ladder, vcm_ref, vcm_cal and the replica as in the top level.
+     - regulator_pm row at codes 0 and 127
+   * - L8
+     - CI took 10,190 CPU-seconds; a 2-core machine would not finish in its
+       limit.
+     - serious
+     - The DAC's end sections are built of double units (513 to 318 resistors)
+       with nodesets that fix the first matrix ordering, the drift figure comes
+       from the filter bench's own run, and .ci/run prints its CPU time. The
+       calibration transient still costs about 1,000 CPU-seconds a run, so the
+       7,200 CPU-second aim is not met (README).
+     - ci: CPU time line of .ci/run
+   * - L9
+     - The drift row missed only because the cutoff at 27 C was not centred.
+     - minor
+     - Centred by L1, L2 and L10.
+     - cutoff_37C row (filter bench, 10 K above the corner with the code held)
+   * - L10
+     - The filter bench read the code on the edge on which the last bit changes,
+       so it read 73 while the logic held 72.
+     - serious
+     - The calibration deck runs four cycles past done and the code is read three
+       cycles after done from the saved record.
+     - tests test_code_is_read_after_its_last_bit_lands and
+       test_code_reading_fails_when_the_record_ends_early; the filter bench's
+       record of the last trial
+   * - L11
+     - The held circuit's full-supply operating point failed at tt_27C and
+       ss_0C, and ngspice's silent transient fallback left vcm at 0.168 V, so the
+       ac response read +4.7 dB at 10 Hz and a 185 Hz cutoff.
+     - serious
+     - The measurement decks start from nodesets taken from the held circuit
+       settled for 3 ms after a supply ramp, and a deck whose operating point
+       falls back to a transient one fails.
+     - filter bench (fails on a transient operating point)

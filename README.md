@@ -69,32 +69,40 @@ The specification sets the filter rail between 0.2 and 0.5 V. This design uses
 0.40 to 0.70 V (vcore = 0.40 V + code x 2.362 mV, 7 bits), a departure from the
 specification. The unit inverters are sized so that ff_70C calibrates at 0.40 V or
 more, because below that the replica's large-signal error spreads and the OTA gain
-falls. At that size the one-OTA rail sweep (schematic) needs these rails for the Gm
-that each corner's capacitors call for:
+falls. With the unit now used (nMOS 2 x 0.6/120 um, pMOS 3/18 um), the one-OTA rail
+sweep (`make ota-sweep`, schematic) needs these rails for the Gm that each
+corner's capacitors call for:
 
 | Corner | Gm needed | Rail (V) |
 |---|---|---|
-| ff_70C (capacitors 0.9 x) | 108 nS | 0.405 |
-| tt_27C | 120 nS | 0.558 |
-| ss_0C (capacitors 1.1 x) | 132 nS | 0.686 |
+| ff_70C (capacitors 0.9 x) | 216 nS | 0.435 |
+| tt_27C | 240 nS | 0.572 |
+| ss_0C (capacitors 1.1 x) | 264 nS | 0.685 |
 
-The span is 0.28 V, so no window that starts at 0.2 V or ends at 0.5 V can hold both
-ends. The window leaves about 2 codes below ff_70C and 6 above ss_0C, less than the
-plan's margin of 20 mV at the bottom.
+The span is 0.25 V, so no window that starts at 0.2 V or ends at 0.5 V can hold both
+ends. The window leaves about 15 codes below ff_70C and 6 above ss_0C.
 
 ## Set-up
 
 You need the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its d_cosim
-Icarus support (`ivlng`), Icarus Verilog 13 and the `signoff` command on your path.
-Then build and test with:
+Icarus support (`ivlng`), Icarus Verilog 13, KLayout with its Python module, Magic,
+Netgen and the `signoff` command on your path. The main job, a typical transient of
+reset, calibration and a 25 Hz tone, and the tests are:
 
 ```
-make all
+make typ
 make check
 ```
 
-`make check` is the project's test command. It runs the measurement code's pytest
-tests, then `signoff run` on every configuration in `signoff/`. `signoff` is a tool
-the project needs but does not contain. Only its last line `SIGNOFF PASS` is a
-sign-off; `SIGNOFF OPEN` means that every failing item is listed in
-`signoff/pending`, which CI prints at the end of its run.
+`make check` is the project's test command. It builds everything (the Python
+environment, the logic for the co-simulation and the FDDTA layout), runs the
+measurement code's pytest tests, then `signoff run` on every configuration in
+`signoff/`. `signoff` is a tool the project needs but does not contain. Only its
+last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN` means that every failing
+item is listed in `signoff/pending`, which CI prints at the end of its run.
+
+Other targets: `make ac CORNER=ss_0C` (the calibrated response at one corner),
+`make layout` (the FDDTA's GDS in `build/layout/`), `make ota-sweep`,
+`make replica`, `make regulator-dc`, `make cal-logic`, `make crossings` (block
+benches at the crossings of the specification's ranges) and `make cal-reltol` (the
+calibration at reltol 1e-4).
