@@ -37,11 +37,15 @@ corner. Full-size common-mode inverters were tried and were worse at ff_70C
 schematic), because their drain conductance rose
 more than their tunnelling fell.
 
-What remains
+Doubled unit
 ------------
 
-At ff_70C the calibrated filter gives -9.34 dB at 10 Hz and -9.32 dB at 25 Hz,
-against -6.81 dB and -6.77 dB at tt_27C (filter bench in the CI run, schematic), so
-the gain row misses at ff_70C by 0.3 dB. The replica's floating inputs see the same
-tunnelling current during the ramp. Its effect is measured by the replica ramp bench
-and recorded in the replica's design note.
+Because a gate narrower than about 0.5 um tunnels in proportion to its length
+only, doubling the width of every unit device (input nMOS 2 x 0.6/120 um, pMOS
+3/18 um, common-mode nMOS 4 x 0.3/60 um, common-mode pMOS 2 x 3/18 um) doubles Gm
+at the same rail while the tunnelling conductance barely grows. The OTA's
+output conductance at ff_70C and 0.36 V fell from 5.6 to 4.7 nS while Gm rose
+from 77 to 121 nS, and Gm/Go at the calibrated rail rose from about 20 to 40
+(ota_sweep bench, schematic). The ladder alone at its 250 Hz rail at ff_70C gives
+-7.6 dB at 10 Hz (ladder_ac bench, schematic), against -9.1 dB before, and the
+calibrated filter -6.9 dB at 25 Hz (filter bench, see the README's results).

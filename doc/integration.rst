@@ -50,3 +50,44 @@ An early comparator drew 49 uA from vdd with its clock low, which took the total
 power to 59 uW in the first measurement deck. The comparator was reworked (see the comparator
 design note), and its idle current is now leakage only;
 the CI run gives 0.442 uW in all at tt_27C.
+
+Replica gates sampled off the common mode
+-----------------------------------------
+
+With the replica's gates on vcm, the calibration at ss_0C ended at code 95
+(141 Hz), because one unit inverter could not move the 40 pF of coupling
+capacitors to the new common mode within a settle phase. The gates now have their
+own source, vcm_cal (see the replica common-mode source note), and the filter
+bench prints the worst difference over the seven trials (trial_cm_error_mv).
+
+A bench source that loaded vcm
+------------------------------
+
+In the first runs with vcm_cal, ff_70C showed the gates 0.75 to 1.07 mV above
+vcm in every trial. The bench's input sources were referred to the vcm node, so
+the input OTA's gate current returned through vcm_ref and moved vcm. The benches
+now feed their input from a copy of vcm that draws no current, as the preceding
+stage's common-mode loop would, and the error fell to 0.28 mV. The datasheet asks
+for the same on the vcm pin.
+
+Operating point of the held circuit
+-----------------------------------
+
+With the doubled unit, the measurement deck's operating point at full supply
+failed at tt_27C and ss_0C. ngspice then falls back to a transient operating
+point without an error, and its short ramp left vcm at 0.168 V instead of
+0.266 V, so the ac response read +4.7 dB at 10 Hz and a cutoff of 185 Hz while the
+tone's gain was right. Dynamic and true gmin stepping, source stepping, pivtol
+1e-20 and rshunt 1e12 all failed alike. The filter bench now settles the held
+circuit for 3 ms from a supply ramp, gives every node's last value as a nodeset
+(the operating point then converges in a few seconds) and fails any deck whose
+operating point falls back to a transient one.
+
+Bench time-out
+--------------
+
+With eleven calibrations and other work on eight cores, the filter bench's
+calibration took more than the 30 minutes that the configuration allowed, and
+signoff ended every run. The whole-circuit benches now have 100 minutes. The
+CPU time of a calibration is about 1,000 to 1,200 s at every corner (filter
+bench, cpu_s), more than the plan's 300 s.

@@ -3,9 +3,9 @@
 .subckt ota in_p in_n out_p out_n vcore vss
 
 * input inverter, in_p to out_n
-* nMOS 2 x 0.6/120 in series: W/L 1/400 keeps the ff_70C rail above 0.40 V at the
-* doubled Gm of 216 nS. Up to about 0.5 um a narrow gate tunnels as if 0.7 um wide,
-* so doubling the width from 0.3 um raised the tunnelling by less than half
+* nMOS 2 x 0.6/120 in series: W/L 1/400 keeps the ff_70C rail above 0.40 V at 216 nS.
+* A gate under about 0.5 um wide tunnels as if 0.7 um wide, so the doubled width left
+* the OTA's Go at ff_70C near 5 nS while Gm doubled
 * pMOS 3/18: W/L 1/6 centres the switching point near 0.45 vcore
 xmn1a out_n in_p sn1 vss sg13_lv_nmos w=0.6u l=120u as=0.288p ad=0.288p ps=2.16u pd=2.16u
 xmn1b sn1 in_p vss vss sg13_lv_nmos w=0.6u l=120u as=0.288p ad=0.288p ps=2.16u pd=2.16u
