@@ -36,7 +36,8 @@ Pins
      - differential output, 2 pF load a side
    * - vcm
      - output
-     - input common-mode level, the ladder's switching point
+     - input common-mode level, the ladder's switching point; a reference of
+       several MOhm, so the preceding stage must sense it without drawing current
    * - done
      - output
      - high when the calibration has ended
@@ -56,17 +57,27 @@ code sets the core rail to 0.40 V + code x 2.362 mV.
 
 The specification's rail window is 0.2 to 0.5 V. This design uses 0.40 to 0.70 V,
 because the unit inverters must keep ff_70C at 0.40 V or more (replica error and
-OTA gain), and at that size ss_0C needs 0.686 V for its Gm (rail sweep, schematic).
+OTA gain), and at that size ss_0C needs 0.685 V for its Gm (rail sweep, schematic).
+
+While the calibration runs, the replica's own common-mode source draws about
+0.2 uA from the core rail; it is switched off when done rises, and the rail
+rises by about 33 mV for a moment and is back within 1 mV four clock cycles later
+(filter bench, calibration record, schematic with the FDDTA extracted).
 
 Main curves
 -----------
 
-The curves below are from the filter bench at tt_27C in the CI run (schematic,
-calibrated code 73, cutoff 272.2 Hz), drawn by bench/filter/plot_filter.py from that
-run's raw files.
+The curves below are from the filter bench at tt_27C in the CI run of commit
+c8df241 (FDDTA extracted, the rest schematic, calibrated code 74, cutoff 249.9 Hz),
+drawn by bench/filter/plot_filter.py from that run's raw files. The results at
+every corner are in the README.
 
 .. image:: figures/response.png
 
 .. image:: figures/noise.png
 
 .. image:: figures/tone.png
+
+The FDDTA core as drawn by layout/fddta.py (103.6 x 165.6 um):
+
+.. image:: figures/fddta_layout.png

@@ -93,12 +93,13 @@ that is not written yet is named as such, and its item stands in the pending lis
    * - R1
      - A code held after calibration at 27 C leaves the rail too high at 37 C; the
        case expected the cutoff to rise by about 4% a kelvin. Measured with the code
-       held (code 73, schematic), the cutoff rose from 272.2 Hz at 27 C to 287.9 Hz
-       at 37 C, 5.8% for 10 K, so the case as stated does not hold.
+       held, the cutoff rises by about 0.6% a kelvin: 249.9 Hz at 27 C to 264.7 Hz
+       at 37 C (code 74), and 241.2 to 255.1 Hz from 70 C to 80 C (code 15), filter
+       bench in the CI run, FDDTA extracted. The case as stated does not hold.
      - serious
-     - None yet: the regulator's target does not track the inverters' thresholds.
-       A centred cutoff would stay in its band over 10 K at this drift.
-     - cutoff_drift bench and the project's cutoff_37C row (listed as pending)
+     - None: the regulator's target does not track the inverters' thresholds. The
+       centred cutoff stays in its band over 10 K.
+     - cutoff_37C row (the filter bench's response 10 K above the corner)
    * - R2
      - A first trial that starts while the rail is still rising keeps a wrong bit.
      - serious
@@ -162,9 +163,11 @@ that is not written yet is named as such, and its item stands in the pending lis
    * - L7
      - The regulator's loop was judged with 13 unit OTAs as its load.
      - serious
-     - The loop, dc and start-up benches of the regulator load vcore with the
-       ladder, vcm_ref, vcm_cal and the replica as in the top level.
-     - regulator_pm row at codes 0 and 127
+     - Not done yet. The CI bench still uses 13 unit OTAs (of the doubled unit),
+       which gives 56.9 degrees worst (ss_0C, code 0). A bench with the real load
+       was started, but its operating point fails as the filter's did and a run
+       took about 25 CPU-minutes, so it is not in the project yet.
+     - regulator_pm row at codes 0 and 127 (stand-in load)
    * - L8
      - CI took 10,190 CPU-seconds; a 2-core machine would not finish in its
        limit.
@@ -198,3 +201,19 @@ that is not written yet is named as such, and its item stands in the pending lis
        settled for 3 ms after a supply ramp, and a deck whose operating point
        falls back to a transient one fails.
      - filter bench (fails on a transient operating point)
+   * - L12
+     - When done switches off vcm_cal, the core rail falls by 6.3 mV at ss_0C,
+       2.8 mV at tt_27C and 0.3 mV at ff_70C (calibration record against the
+       measurement deck's operating point, CI run), so ss_0C filters 2.7 codes
+       below its calibrated rail and lands at 236.6 Hz.
+     - serious
+     - None yet. A load on vcore that stays the same at done, or more loop gain in
+       the regulator, would remove it.
+     - cutoff row at ss_0C; cal_rail_v and rail_v printed by the filter bench
+   * - L13
+     - The replica gates' common mode falls by up to 4.6 mV within 20 us after
+       each settle phase ends, more after a larger code step (ss_0C, trial 2).
+     - minor
+     - None yet; the cause is not found. It is part of the replica's systematic
+       error per corner, which the centring absorbs.
+     - calibration record of the filter bench (gates and vcm saved)

@@ -1,16 +1,27 @@
 Ladder noise
 ============
 
-A whole-circuit run at tt_27C with an earlier replica gave 64.1 uVrms
-input-referred over 1 to 250 Hz (filter bench, schematic, code 67), and the CI run
-gives 60.3 uVrms at code 73, against the specification's 60 uVrms. The noise row is
-therefore unmet at the typical corner, and it stands in the pending list. At ss_0C
-the calibration ends far too low (cutoff 141 Hz), and the falling gain between
-141 and 250 Hz raises the input-referred noise to 213 uVrms; ff_70C gives
-83.5 uVrms.
+The input-referred noise over 1 to 250 Hz is 42.7 uVrms at tt_27C, 39.5 at ss_0C
+and 48.4 at ff_70C (filter bench at the calibrated code, FDDTA extracted, CI run
+of commit c8df241), against the specification's 60 uVrms. The ladder alone with its
+rail trimmed to 250 Hz gives 42.65, 37.95 and 50.88 uVrms with the FDDTAs extracted
+and 42.66, 37.96 and 50.91 on the schematic (ladder_noise bench), so the drawn
+core's wiring changes the noise by 0.1% or less. The stretch row of 45 uVrms is
+met at tt_27C and ss_0C and missed at ff_70C.
 
-Where the noise comes from
---------------------------
+The first whole-circuit version gave 60.3 uVrms at tt_27C and 83.5 at ff_70C.
+Every unit device was then made twice as wide and every node capacitor twice as
+large. At the same cutoff this halves the noise power of every source whose
+current noise grows with Gm, and since a narrow gate tunnels in proportion to its
+length only, it also halves the tunnelling per unit of Gm, which lifted the gain
+at ff_70C from -9.3 to -6.9 dB and with it the input-referred figure there. The
+core current doubles (total power 0.590 uW at tt_27C) and the ladder's capacitors
+grow to 481 pF, about 0.32 mm2.
+
+Where the noise came from
+-------------------------
+
+The shares below are from the earlier version, before the unit was doubled.
 
 An exploratory .noise run of the filter bench's measurement deck at tt_27C (code 67,
 schematic, not kept in the project), with the contributions summed by
@@ -39,13 +50,3 @@ add on the node while their signal currents cancel. An earlier version with
 0.75/9 um common-mode pMOS gave 66.8 uVrms in the same kind of run, with 24% of the power in that pMOS's
 flicker noise; the pMOS was then made the full 1.5/18 um input unit.
 
-Next step
----------
-
-The integrated noise of a Gm-C ladder falls as the square root of its capacitance
-at a fixed cutoff. Doubling Gm (by halving every unit's length) and every
-capacitor would bring the noise near 45 uVrms, double the core current (about
-+0.2 uW at tt_27C, within the 1 uW limit) and quarter the gate tunnelling
-conductance per unit of Gm, which also helps the gain at ff_70C. It was not done in
-this version: the capacitor area grows to about 0.35 mm2, and the replica and
-regulator load change with it.

@@ -32,7 +32,7 @@ def main(run_folder, target_folder):
     run = Path(run_folder)
     target = Path(target_folder)
     target.mkdir(parents=True, exist_ok=True)
-    label = f"schematic, {run.name}"
+    label = f"FDDTA extracted, {run.name}"
 
     # plot the response
     ac = raw.read(run / "ac.raw")[0]

@@ -22,46 +22,76 @@ every corner. The IP runs from 1.08 to 1.32 V and 0 to 70 C.
 
 ## Results
 
-The figures below are from `signoff run signoff/arum_gyre.toml`, the CI run of
-commit c44ffdd (schematic, every analog block on transistors, the logic
-co-simulated), on 2026-12-23. Nothing here comes from the model or an extracted
-layout, which do not exist yet. A figure that misses its limit is marked, and its row
-stands in `signoff/pending` with the reason.
+The figures below are from `.ci/run` in a fresh clone of commit c8df241 (with the
+specification's folder beside it), run on 2026-12-23: `signoff run
+signoff/arum_gyre.toml` with every analog block on transistors, the FDDTA taken
+from its extracted layout (capacitance only), the rest schematic and the logic
+co-simulated, and `signoff run signoff/fddta.toml` for the drawn FDDTA. Nothing
+here comes from a behavioural model, which does not exist yet. The commits after
+c8df241 change only documents, comments and the pending list.
 
-| Corner | Code found | Rail found (V) | Cutoff (Hz) | Gain at 25 Hz (dB) | Noise (uVrms) | Filter bench CPU (s) |
-|---|---|---|---|---|---|---|
-| tt_27C | 73 | 0.5717 | 272.2 (misses 230 to 270) | -6.77 | 60.3 (misses 60) | 517 |
-| ss_0C | 95 | 0.6238 | 141.0 (misses) | -5.98 | 212.9 (misses) | 833 |
-| ff_70C | 5 | 0.4113 | 247.7 | -9.32 (misses -9 to -3) | 83.5 (misses) | 522 |
+| Corner | Code found | Rail found (V) | Rail after done (V) | Cutoff (Hz) | Gain at 25 Hz (dB) | Noise, whole circuit (uVrms) | Noise, ladder alone, schematic / extracted (uVrms) | Filter bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C | 74 | 0.5764 | 0.5736 | 249.9 | -6.41 | 42.7 | 42.66 / 42.65 | 1334 |
+| ss_0C | 119 | 0.6861 | 0.6798 | 236.6 | -5.89 | 39.5 | 37.96 / 37.95 | 1248 |
+| ff_70C | 15 | 0.4345 | 0.4342 | 241.2 | -6.93 | 48.4 | 50.91 / 50.88 | 1368 |
+
+The whole-circuit noise comes from the filter bench's .noise at the code found,
+with the FDDTA extracted. The ladder-alone figures come from the ladder_noise bench
+with its rail trimmed to 250 Hz, extracted in the FDDTA's configuration and
+schematic from `signoff sim signoff/fddta.toml ladder_noise --schematic`.
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| main_typ | -6.78 dB, done at 18.03 ms | -9 to -3 dB | typ bench, tt_27C |
-| atten500 | 25.7 dB worst (tt_27C) | 25 dB or more | filter bench, three corners |
-| thd | -52.8 dB worst (ss_0C) | -40 dB or less | filter bench, three corners |
+| main_typ | -6.41 dB, code 74, done at 18.03 ms | -9 to -3 dB | typ bench, tt_27C |
+| main | -6.93 dB worst (ff_70C) | -9 to -3 dB | filter bench, three corners |
+| cutoff | 236.6 Hz lowest (ss_0C), 249.9 Hz highest (tt_27C) | 230 to 270 Hz | filter bench, three corners |
+| cutoff_mismatch | 247.5 to 254.9 Hz over the 8 samples (codes 73 to 76), none stopped | 230 to 270 Hz | filter bench, 8 samples at tt_27C |
+| atten500 | 29.7 dB worst (tt_27C) | 25 dB or more | filter bench, three corners |
+| thd | -54.7 dB worst (ss_0C) | -40 dB or less | filter bench, three corners |
+| noise | 48.4 uVrms worst (ff_70C); 50.9 uVrms for the ladder alone | 60 uVrms or less | filter bench; ladder_noise, extracted |
 | cal_time | 18.008 ms at every corner | 30 ms or less | filter bench, three corners |
-| power | 0.442 uW | 1 uW or less | filter bench, tt_27C |
-| cutoff_mismatch | 258.0 to 274.5 Hz in 7 samples, two above 270 Hz; sample 4 stopped with 'timestep too small' (misses) | 230 to 270 Hz | filter bench, 8 samples at tt_27C |
-| regulator_pm | 59.6 deg worst (ss_0C, code 0), with a stand-in load of 13 unit OTAs | 45 deg or more | regulator bench, codes 0 and 127 |
-| startup | 2.26 ms at ss_0C (misses); 0.65 ms at tt_27C, 0.30 ms at ff_70C | 1 ms or less | startup bench, three corners |
+| power | 0.590 uW | 1 uW or less | filter bench, tt_27C |
+| regulator_pm | 56.9 deg worst (ss_0C, code 0), with a stand-in load of 13 unit OTAs | 45 deg or more | regulator bench, codes 0 and 127 |
+| startup | 0.43 ms worst (ss_0C), 0.10 ms at tt_27C, 0.07 ms at ff_70C | 1 ms or less | startup bench, three corners |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | cal_logic bench |
-| cutoff_37C (own row) | 287.9 Hz with the code found at 27 C | 230 to 270 Hz | cutoff_drift bench, tt_27C |
+| cutoff_37C (own row) | 264.7 Hz at 37 C with the code found at 27 C | 230 to 270 Hz | filter bench, tt_27C |
+| trial_cm (own row) | 0.505 mV at ss_0C (misses), 0.270 at tt_27C, 0.280 at ff_70C | 0.5 mV or less | filter bench, three corners |
+| FDDTA DRC, LVS | no violation; 60 devices and 8 ports match | clean | fddta configuration |
 
-The CI run took 20 minutes on 8 cores, almost all of it in `signoff run`. The filter bench spends most of its CPU time
-in the calibration transient, which takes about 8 CPU-minutes for its 18 ms at tt_27C; the plan's
-budget of 5 CPU-minutes is not met.
+The CI run took 57 minutes of wall time on 8 cores, 3,407 s of them in `make check`,
+and .ci/run printed 18,182 CPU-seconds, against the aim of 7,200. Each filter bench run
+costs 1,250 to 1,370 CPU-seconds (eleven runs: three corners and eight samples),
+almost all of it in the 18 ms calibration transient, whose clock edges force
+about 16 time steps each. On a 2-core machine this CI would take about two and a
+half hours and would not finish in its limit. The drift row now comes from the
+filter bench's own run, and the DAC's resistor count fell from 513 to 318, but
+the ladder, the replica and the kit buffers on every logic pin remain.
 
-Three results hold only with a caveat. The regulator's loop was checked with 13 unit
-OTAs as its load, not with the ladder, whose node capacitors present more
-capacitance on vcore above 10 kHz. The DAC meets 0.1 LSB of INL without mismatch but
-gave 0.11 and 0.32 LSB in two mismatch samples, which the calibration absorbs as an
-offset. The whole circuit calibrates ss_0C at 0.624 V where the ladder needs about 0.686 V,
-while the replica bench alone, with its rail from an ideal source, balances near the
-right code (116), so the cause lies in the assembled circuit and is not isolated yet.
+The figures above hold with these caveats, each written down in the design notes:
 
-The model, the logic's OpenROAD flow, the FDDTA layout and the planted faults are
-not built yet, so the dynamic range, model agreement and slack rows stand in the
-pending list as parts not built.
+- The core rail falls by 6.3 mV at ss_0C (2.8 mV at tt_27C) when done switches off
+  the replica's common-mode source, so the filter runs about 2.7 codes below the
+  rail at which it was calibrated at ss_0C. This is why ss_0C lands at 236.6 Hz
+  while the ladder alone gives 250 Hz at the calibrated rail. The fix, a load on
+  vcore that does not change at done or a regulator with more loop gain, is not
+  made yet.
+- The regulator's phase margin in CI is still judged with 13 unit OTAs as its load
+  (now of the doubled unit), not with the ladder. A loop bench with the ladder,
+  vcm_ref, vcm_cal and the replica as its load was started but is not part of this
+  commit: its operating point fails like the filter's did and each run took about
+  25 CPU-minutes.
+- The replica gates' common mode falls by up to 4.6 mV within 20 us after each
+  settle phase ends (ss_0C, trial 2, calibration record), an effect that grows with
+  the code step and is not explained yet. It is part of the replica's systematic
+  error, which the centring absorbs at each corner.
+- The comparator's offset bench stops with 'timestep too small' at one crossing
+  (ss transistors, 0 C, 1.32 V); see the crossings note.
+
+The model, the logic's OpenROAD flow and three of the four planted faults are not
+built yet, so the dynamic range, model agreement and slack rows stand in the
+pending list as parts not built. The layout fault (input pMOS sources drawn on
+vss) is planted in the FDDTA's configuration and caught by LVS.
 
 ## Rail window
 
