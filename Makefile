@@ -43,7 +43,7 @@ crossings: all
 	    done; \
 	done
 
-# the filter bench's calibration at reltol 1e-4, to compare its code with CI's
+# the filter bench's calibration at reltol 1e-5, to compare its code with CI's at 1e-4
 cal-reltol: all
 	signoff sim bench/filter/reltol.toml filter_reltol --corner tt_27C --samples 0 --out build/reltol/tt_27C
 

@@ -23,6 +23,7 @@ CAL_LIMIT = 30e-3
 TONE_HZ = 25.0
 TONE_PEAK = 20e-3
 READ_DELAY = 4 * PERIOD
+PIN_CYCLES = 4
 SETTLE_TIME = 3e-3
 WARM_KELVIN = 10.0
 
@@ -69,16 +70,35 @@ cln out_n 0 2p
 """
 
 
-def calibration_deck(header, netlist, vdd, vref, logic_vvp, reltol):
-    half = PERIOD / 2
+def clock_edges(path, stop):
+    """Write the bench clock's edges for a d_source, rising at every whole period after the pin's."""
+    lines = ["* bench clock", "0.0 0s"]
+    for cycle in range(PIN_CYCLES, int(stop / PERIOD) + 2):
+        lines.append(f"{cycle * PERIOD:.12e} 1s")
+        lines.append(f"{(cycle + 0.5) * PERIOD:.12e} 0s")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def calibration_deck(header, netlist, vdd, vref, logic_vvp, reltol, clock):
     codes = " ".join(f"v(code{k})" for k in range(7))
+    # The configuration's own reltol holds unless a check asks for another. With the
+    # clock's edges gone the steps grow to the 5 us limit, and reltol 1e-3 with a
+    # truncation factor of 7 then read the ramp at code 72 off by about 10 mV.
+    tolerance = f".option reltol={reltol}\n" if reltol is not None else ""
     # start from a supply ramp, so the operating point is the trivial one at 0 V
     return f"""* filter calibration
 {circuit(header, netlist, vdd, vref, ramp=True)}
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"]
-* bench clock through 1 kOhm with 5 ns edges, reset released 50 us after the ramp
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {half - 5e-9:.6e} {PERIOD:.6e})
+
+* Clock the pin through 1 kOhm with 5 ns edges for the first cycles, in which the
+* logic leaves its unknown power-up state, then at the logic's input, rising at
+* every multiple of the period as the pin's source did.
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {PERIOD / 2 - 5e-9:.6e} {PERIOD:.6e} {PIN_CYCLES})
 rclk clk_src clk 1k
+.model bench_clock d_source input_file="{clock}"
+.model clock_merge d_or
+
+* reset released 50 us after the ramp
 vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 5e-9:.6e} {vdd})
 rrst rst_src rst_n 1k
 
@@ -88,11 +108,7 @@ bdone done_copy 0 v=v(done)
 rdone done_copy done_late 1meg
 cdone done_late 0 {READ_DELAY / math.log(2) / 1e6:.4e}
 
-* Loosen the tolerance to 1e-3 and keep the usual truncation factor, which ngspice
-* would otherwise cut to 1 for the co-simulation. Together they cut the calibration
-* from about 27 CPU-minutes (scaled from a 1.5 ms run) to about 9 at tt_27C.
-.option reltol={reltol} xtrtol=7
-
+{tolerance}
 .control
 save v(done) v(done_late) {codes} v(xdut.vcore) v(xdut.settle) v(xdut.cmp_clk)
 + v(vcm) v(xdut.vcm_rep) v(xdut.xreplica.in_p) v(xdut.xreplica.in_n)
@@ -219,6 +235,23 @@ def held_netlist(netlist, code):
     return "\n".join(out) + "\n"
 
 
+def digital_clock_netlist(netlist):
+    """Copy the cells with the logic clocked from a digital source instead of its clock pin."""
+    out = []
+    replaced = 0
+    for line in Path(netlist).read_text().splitlines():
+        if line.split()[:1] == ["ain"] and "[clk_b rst_n_b cmp_b] [clk_d rst_n_d cmp_d]" in line:
+            out.append("ain [clk_b rst_n_b cmp_b] [clk_pin_d rst_n_d cmp_d] cal_sar_in")
+            out.append("aclock [clk_bench_d] bench_clock")
+            out.append("amerge [clk_pin_d clk_bench_d] clk_d clock_merge")
+            replaced += 1
+            continue
+        out.append(line)
+    if replaced != 1:
+        sys.exit(f"filter_tb: found {replaced} clock bridges in the logic, expected 1")
+    return "\n".join(out) + "\n"
+
+
 def run(deck_path, log_path):
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
@@ -246,7 +279,7 @@ def value(text, name):
 
 def main():
     # --reltol R runs the calibration alone at another tolerance, to compare codes
-    reltol = 1e-3
+    reltol = None
     calibration_only = False
     if len(sys.argv) == 3 and sys.argv[1] == "--reltol":
         reltol = float(sys.argv[2])
@@ -259,9 +292,16 @@ def main():
         sys.exit(f"filter_tb: {search_vvp} is missing; run make rtl")
 
     # calibrate with the logic until the code has landed
-    print(f"filter_tb: calibration transient, reltol {reltol:g}", flush=True)
+    print(f"filter_tb: calibration transient, reltol {reltol if reltol is not None else 'of the configuration'}", flush=True)
+    # The clock pin's 1,050 edges would each cost about 20 time steps of the whole
+    # circuit while moving no analog node, so after the first cycles the logic takes
+    # its clock from a digital source. The pin's path is simulated in cal_sar_cosim and typ.
+    clocked = (folder / "cells_clocked.spice").resolve()
+    clocked.write_text(digital_clock_netlist(netlist))
+    clock = (folder / "clock.txt").resolve()
+    clock_edges(clock, CAL_LIMIT + RESET_RELEASE + 2 * READ_DELAY)
     deck = folder / "calibration.sp"
-    deck.write_text(calibration_deck(header, netlist, vdd, vref, search_vvp, reltol))
+    deck.write_text(calibration_deck(header, clocked, vdd, vref, search_vvp, reltol, clock))
     run(deck, folder / "calibration.log")
     code = report_calibration(folder, vdd)
     if calibration_only:
@@ -322,7 +362,9 @@ def report_calibration(folder, vdd):
     if len(errors) != 7:
         sys.exit(f"filter_tb: {len(errors)} trials in the record, expected 7")
     print(f"code = {code}")
-    print(f"cal_rail_v = {np.interp(t_done + READ_DELAY - PERIOD, time, record['v(xdut.vcore)'].real):.5f}")
+    # the rail of the last trial, just before done; the rail after done is the
+    # measurement deck's rail_v, since done itself kicks the rail for about 100 us
+    print(f"last_trial_rail_v = {np.interp(t_done - 1e-6, time, record['v(xdut.vcore)'].real):.5f}")
     print(f"cal_ms = {(t_done - RESET_RELEASE) * 1e3:.3f}")
     print("trial_cm_errors_mv = " + " ".join(f"{1e3 * error:.3f}" for error in errors))
     print(f"trial_cm_error_mv = {1e3 * max(abs(error) for error in errors):.3f}")

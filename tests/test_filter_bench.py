@@ -1,0 +1,47 @@
+# filter bench netlist copies
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("filter_tb", Path("bench/filter/filter_tb.py"))
+filter_tb = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(filter_tb)
+
+LOGIC = """\
+.subckt cal_sar clk rst_n cmp
+xbin_clk clk_b clk vdd vss sg13g2_buf_1
+xbin_rst rst_n_b rst_n vdd vss sg13g2_buf_1
+ain [clk_b rst_n_b cmp_b] [clk_d rst_n_d cmp_d] cal_sar_in
+.ends cal_sar
+"""
+
+
+def test_digital_clock_keeps_the_pin_buffer_and_merges_both_clocks(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(LOGIC)
+    lines = filter_tb.digital_clock_netlist(cells).splitlines()
+    assert "xbin_clk clk_b clk vdd vss sg13g2_buf_1" in lines
+    assert "ain [clk_b rst_n_b cmp_b] [clk_pin_d rst_n_d cmp_d] cal_sar_in" in lines
+    assert "amerge [clk_pin_d clk_bench_d] clk_d clock_merge" in lines
+    assert lines.index("xbin_clk clk_b clk vdd vss sg13g2_buf_1") < lines.index("amerge [clk_pin_d clk_bench_d] clk_d clock_merge")
+
+
+def test_digital_clock_needs_exactly_one_clock_bridge(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(LOGIC.replace("[clk_b rst_n_b cmp_b] [clk_d rst_n_d cmp_d]", "[rst_n_b cmp_b] [rst_n_d cmp_d]"))
+    with pytest.raises(SystemExit):
+        filter_tb.digital_clock_netlist(cells)
+
+
+def test_clock_edges_rise_on_whole_periods_after_the_pin_cycles(tmp_path):
+    path = tmp_path / "clock.txt"
+    filter_tb.clock_edges(path, 10 * filter_tb.PERIOD)
+    events = [line.split() for line in path.read_text().splitlines()[2:]]
+    rises = [float(time) for time, state in events if state == "1s"]
+    falls = [float(time) for time, state in events if state == "0s"]
+    assert rises[0] == pytest.approx(filter_tb.PIN_CYCLES * filter_tb.PERIOD)
+    assert rises[1] - rises[0] == pytest.approx(filter_tb.PERIOD)
+    assert falls[0] - rises[0] == pytest.approx(filter_tb.PERIOD / 2)
+    assert rises[-1] >= 10 * filter_tb.PERIOD
