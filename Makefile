@@ -6,7 +6,7 @@ CONFIG := signoff/arum_gyre.toml
 CORNER ?= tt_27C
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv typ ac ota-sweep crossings cal-reltol check test
+.PHONY: all venv typ ac ota-sweep crossings cal-reltol datasheet-figures check test
 
 all: venv rtl layout
 
@@ -46,6 +46,15 @@ crossings: all
 # the filter bench's calibration at reltol 1e-5, to compare its code with CI's at 1e-4
 cal-reltol: all
 	signoff sim bench/filter/reltol.toml filter_reltol --corner tt_27C --samples 0 --out build/reltol/tt_27C
+
+# the datasheet's filter curves, from a filter bench run at each corner
+FIGURE_CORNERS := tt_27C ss_0C ff_70C
+datasheet-figures: all
+	for corner in $(FIGURE_CORNERS); do \
+	    $(SIM) filter --corner $$corner --samples 0 --out build/figures/$$corner || exit 1; \
+	done
+	$(PYTHON) bench/filter/plot_filter.py doc/figures \
+	    $(foreach corner,$(FIGURE_CORNERS),build/figures/$(corner)/spec/filter/$(corner))
 
 test: venv
 	$(PYTHON) -m pytest -q tests

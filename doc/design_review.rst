@@ -157,8 +157,14 @@ that is not written yet is named as such, and its item stands in the pending lis
      - serious
      - At tt_27C the calibration at reltol 1e-4 (make cal-reltol, schematic with
        the FDDTA extracted, 2,683 CPU-seconds) found code 74 with the same
-       common-mode errors to 1 uV as the filter bench's reltol 1e-3 run. Whether
-       a sample still stops is read from the cutoff_mismatch row of each CI run.
+       common-mode errors to 1 uV as the filter bench's reltol 1e-3 run, then
+       clocked from the pin. Once the logic was clocked from a digital source
+       (L8), reltol 1e-3 with a truncation factor of 7 misread the ramp by about
+       10 mV and ended at code 71, so the calibration now keeps the
+       configuration's reltol 1e-4. At reltol 1e-5 (make cal-reltol, tt_27C,
+       350 CPU-seconds) it found code 74 with the same trial errors to 1 uV.
+       Whether a sample still stops is read from the cutoff_mismatch row of each
+       CI run.
      - cutoff_mismatch row; make cal-reltol
    * - L7
      - The regulator's loop was judged with 13 unit OTAs as its load.
@@ -202,14 +208,16 @@ that is not written yet is named as such, and its item stands in the pending lis
        falls back to a transient one fails.
      - filter bench (fails on a transient operating point)
    * - L12
-     - When done switches off vcm_cal, the core rail falls by 6.3 mV at ss_0C,
-       2.8 mV at tt_27C and 0.3 mV at ff_70C (calibration record against the
-       measurement deck's operating point, CI run), so ss_0C filters 2.7 codes
-       below its calibrated rail and lands at 236.6 Hz.
-     - serious
-     - None yet. A load on vcore that stays the same at done, or more loop gain in
-       the regulator, would remove it.
-     - cutoff row at ss_0C; cal_rail_v and rail_v printed by the filter bench
+     - When done switches off vcm_cal, the core rail seemed to fall by 6.3 mV at
+       ss_0C, 2.8 mV at tt_27C and 0.3 mV at ff_70C (CI run of c8df241).
+     - withdrawn
+     - The rail found had been read three cycles after done, while done's own
+       kick of the rail (+30 mV at tt_27C, back within 1 mV after about 100 us)
+       was still decaying. The rail just before done against the measurement
+       deck's rail differs by +0.4 mV at ss_0C (0.67935 and 0.67979 V, code 119
+       both) and by one code step at tt_27C, where the last trial cleared bit 0.
+       The low cutoff at ss_0C is the replica's tracking of the ladder there.
+     - last_trial_rail_v and rail_v printed by the filter bench
    * - L13
      - The replica gates' common mode falls by up to 4.6 mV within 20 us after
        each settle phase ends, more after a larger code step (ss_0C, trial 2).

@@ -43,6 +43,42 @@ calibration now takes about 9 CPU-minutes at tt_27C (517 s for the whole bench i
 CI run of commit c44ffdd). The DAC's 513 rhigh units cost about half of each time point and are the
 next thing to cut.
 
+With the doubled unit and vcm_cal the filter bench took 1,250 to 1,370 CPU-seconds a
+run in CI, almost all of it in the calibration. A 3 ms slice at tt_27C took 110 s with
+4,481 time points, about 23 for each clock edge, because each edge of the pin's 5 ns
+pulse cuts the step to a fraction of a nanosecond and the step can only double from
+there. The same slice with the logic clocked from a digital source took 14 s with 698
+points, and without the DAC string and tree (vset from a source) 65 s with the pin's
+clock, so the DAC costs about 40% of each point.
+
+The filter bench's calibration now drives the clock pin for the first four cycles,
+in which the logic leaves its unknown power-up state, and then clocks the logic
+from a d_source merged into its clock input, with the pin's kit buffer kept in place
+so that the devices draw in the same order in both decks. The pin's own path (1 kOhm,
+5 ns edges, kit buffer) is simulated in the cal_sar_cosim bench and in the typ bench,
+whose whole calibration still runs from the pin.
+
+Three failures were met on the way:
+
+- With the sparse steps, reltol 1e-3 and a truncation factor of 7 misread the ramp.
+  At tt_27C the fourth trial (code 72) ended positive where runs with a 1 us step
+  limit or at reltol 1e-4 both gave -9.3 mV, and the search ended at code 71
+  (236.9 Hz) instead of 74. The pin's clock had hidden this, since its edges kept the
+  steps short. The calibration deck now keeps the configuration's reltol 1e-4.
+- A clock event from the digital source that met a rejected time step could not be
+  undone in Icarus ('time reversal in Icarus Shim VPI'). It happened at the first
+  clock edge, on which the logic leaves its unknown state and all its outputs change
+  at once. The pin's clock now gives those first edges, with its short steps, and
+  the digital source starts at the fifth cycle. The filter bench fails on any
+  'Error' line in an ngspice log, so a reversal cannot pass unnoticed.
+- With no clock edge at all before reset release, the logic never left its unknown
+  state and the rail rose to 1.16 V.
+
+The three corners (filter bench, signoff sim, schematic with the FDDTA extracted)
+then gave codes 74, 119 and 16 at tt_27C, ss_0C and ff_70C, against 74, 119 and 15
+with the pin's clock at reltol 1e-3 (CI run of c8df241), at 228, 231 and 218
+CPU-seconds a run on an unloaded machine, against about 730 before.
+
 Comparator current
 ------------------
 

@@ -28,39 +28,41 @@ def save(fig, path):
     print(f"plot_filter: wrote {path}")
 
 
-def main(run_folder, target_folder):
-    run = Path(run_folder)
+def main(target_folder, run_folders):
+    runs = [Path(folder) for folder in run_folders]
     target = Path(target_folder)
     target.mkdir(parents=True, exist_ok=True)
-    label = f"FDDTA extracted, {run.name}"
+    label = f"FDDTA extracted, {runs[0].name}"
 
-    # plot the response
-    ac = raw.read(run / "ac.raw")[0]
-    frequency = ac["frequency"].real
-    reference = figures.gain_at(frequency, ac["vout"], 10.0)
-    fig, axis = axes(f"Calibrated response ({label})", "Frequency (Hz)", "Gain against 10 Hz (dB)")
-    axis.semilogx(frequency, figures.gain_db(ac["vout"]) - reference)
+    # plot the response at each corner
+    fig, axis = axes("Calibrated response (FDDTA extracted)", "Frequency (Hz)", "Gain against 10 Hz (dB)")
+    for run in runs:
+        ac = raw.read(run / "ac.raw")[0]
+        frequency = ac["frequency"].real
+        reference = figures.gain_at(frequency, ac["vout"], 10.0)
+        axis.semilogx(frequency, figures.gain_db(ac["vout"]) - reference, label=run.name)
     axis.axvline(250, color="grey", linewidth=0.5)
     axis.axhline(-3, color="grey", linewidth=0.5)
     axis.set_xlim(1, 2000)
     axis.set_ylim(-60, 5)
+    axis.legend(fontsize=7)
     save(fig, target / "response.png")
 
-    # plot the input-referred noise
-    noise = raw.read(run / "noise.raw")[0]
+    # plot the input-referred noise of the first run
+    noise = raw.read(runs[0] / "noise.raw")[0]
     fig, axis = axes(f"Input-referred noise ({label})", "Frequency (Hz)", "Noise (uV/sqrt(Hz))")
     axis.loglog(noise["frequency"].real, noise["inoise_spectrum"].real * 1e6)
     axis.axvspan(1, 250, color="grey", alpha=0.1)
     save(fig, target / "noise.png")
 
-    # plot the tone
-    tran = raw.read(run / "tran.raw")[0]
+    # plot the tone of the first run
+    tran = raw.read(runs[0] / "tran.raw")[0]
     fig, axis = axes(f"25 Hz tone, 20 mV peak in ({label})", "Time (ms)", "Differential output (mV)")
     axis.plot(tran["time"].real * 1e3, tran["vout"].real * 1e3)
     save(fig, target / "tone.png")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_filter.py RUN_FOLDER TARGET_FOLDER")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3:
+        sys.exit("usage: plot_filter.py TARGET_FOLDER RUN_FOLDER [RUN_FOLDER ...]")
+    main(sys.argv[1], sys.argv[2:])
