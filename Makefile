@@ -6,7 +6,7 @@ CONFIG := signoff/arum_gyre.toml
 CORNER ?= tt_27C
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv typ ac ota-sweep crossings cal-reltol datasheet-figures check test
+.PHONY: all venv typ typ-pin ac ota-sweep crossings cal-reltol datasheet-figures check test
 
 all: venv rtl layout
 
@@ -19,6 +19,10 @@ build/venv/.done:
 
 typ: all
 	$(SIM) typ --corner tt_27C --samples 0
+
+# the typical transient with the clock pin driven all through, to compare the code
+typ-pin: all
+	$(SIM) typ_pin --corner tt_27C --samples 0
 
 ac: all
 	$(SIM) filter --corner $(CORNER) --samples 0

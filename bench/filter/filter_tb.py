@@ -37,7 +37,7 @@ def environment():
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
 
 
-def circuit(header, netlist, vdd, vref, ramp=False):
+def circuit(header, netlist, vdd, vref, ramp=False, tone_start=0.0):
     # keep the IP instance first and unchanged in both decks, so a mismatch sample
     # draws the same devices in each
     codes = " ".join(f"code{k}" for k in range(7))
@@ -57,7 +57,7 @@ rvref vref_src vref 100
 * input around vcm through 100 kOhm a side
 * The source senses vcm without loading it, as a preceding stage's common-mode loop
 * would; its return current must not flow through vcm_ref.
-vsig sig 0 dc 0 ac 1 sin(0 {TONE_PEAK} {TONE_HZ} 0)
+vsig sig 0 dc 0 ac 1 sin(0 {TONE_PEAK} {TONE_HZ} {tone_start})
 ecm cm_src 0 vcm 0 1
 esp sp cm_src sig 0 0.5
 esn sn cm_src sig 0 -0.5
