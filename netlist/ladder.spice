@@ -16,6 +16,9 @@ x5 v4p v4n out_p out_n out_p out_n vcore vss fddta
 * node capacitors, g_k Cu / 2 floating less the device capacitance per side
 * Cu = 152.8 pF for 240 nS at 250 Hz
 * each split in two halves of opposite orientation, for a symmetric bottom-plate load once drawn
+* The device figures below are the sizing estimates. The model bench measures about
+* 1.4 pF more a side at the rail (7.5 pF on node 1, 6.2 on nodes 2 to 4, 5.9 on node 5),
+* which the calibration takes up with the rest of the typical error.
 * C1 44.20 pF: prototype 0.618, 6.0 pF per side from devices
 xc1a v1p v1n cap_cmim w=121.38u l=121.38u
 xc1b v1n v1p cap_cmim w=121.38u l=121.38u

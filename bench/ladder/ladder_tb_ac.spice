@@ -8,8 +8,11 @@ xvcm vcm vcore 0 vcm_ref
 vcore vcore 0 {rail}
 
 * source 100 kOhm a side around vcm, load 2 pF a side
-vsp sp vcm dc 0 ac 0.5
-vsn sn vcm dc 0 ac -0.5
+* The source senses vcm without loading it, so the input gates' current does not
+* return through vcm_ref.
+ecm cm_src 0 vcm 0 1
+vsp sp cm_src dc 0 ac 0.5
+vsn sn cm_src dc 0 ac -0.5
 rsp sp ip 100k
 rsn sn in 100k
 clp op 0 2p

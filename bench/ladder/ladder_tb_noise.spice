@@ -14,8 +14,11 @@ vcore vcore 0 0.57
 
 * input 100 kOhm a side around vcm, load 2 pF a side
 vsig sig 0 dc 0 ac 1
-esp sp vcm sig 0 0.5
-esn sn vcm sig 0 -0.5
+* The source senses vcm without loading it, so the input gates' current does not
+* return through vcm_ref.
+ecm cm_src 0 vcm 0 1
+esp sp cm_src sig 0 0.5
+esn sn cm_src sig 0 -0.5
 rsp sp ip 100k
 rsn sn in 100k
 clp op 0 2p
