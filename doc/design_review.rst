@@ -225,3 +225,42 @@ that is not written yet is named as such, and its item stands in the pending lis
      - None yet; the cause is not found. It is part of the replica's systematic
        error per corner, which the centring absorbs.
      - calibration record of the filter bench (gates and vcm saved)
+   * - M1
+     - The first model took every block at vcm and its cutoff was 3.85% off the
+       transistors at ss_0C and 2.87% at ff_70C, because the ladder's nodes sit
+       1.8 to 3.6 mV off vcm there and Gm moves about 1.4% per mV.
+     - serious
+     - The model tabulates each block at +-3 mV of each port's common mode and
+       solves the nodes' common mode before taking the admittances.
+     - model_agreement row (0.05% at each corner, make model)
+   * - M2
+     - With the cubic transconductance alone the model's THD was 3 to 4 dB better
+       than the transistors' at tt_27C and ss_0C.
+     - minor
+     - The model carries the common mode moving at twice the tone frequency and
+       the output-voltage cubic terms; every corner is now within 0.4 dB at 20 mV.
+     - model bench (transistor and model THD side by side, doc/model_fit.rst)
+   * - M3
+     - The ladder benches returned the source current to vcm_ref, so at ff_70C the
+       input gates' 0.24 nA pulled vcm down by 1.05 mV.
+     - minor
+     - The ladder benches sense vcm without loading it, as the filter bench does;
+       ladder_noise at ff_70C went from 50.88 to 51.52 uVrms.
+     - ladder_noise row (fddta configuration)
+   * - M4
+     - With the logic clocked from a digital source, an event that met a rejected
+       time step stopped the co-simulation ('time reversal in Icarus Shim VPI'),
+       every time at the first clock edge, on which all the logic's outputs leave
+       their unknown state.
+     - serious
+     - The pin's own clock drives the first four cycles and the digital source
+       starts at the fifth; the filter and typ benches fail on any 'Error' line
+       of an ngspice log.
+     - filter and typ benches at every corner and sample
+   * - M5
+     - The logic bench ended with an error exit when it found failures, so a
+       planted logic fault read as a crash, which is no catch.
+     - minor
+     - The benches print their counts before they stop, and the recipe fails only
+       on a missing count or an error exit after a count of zero.
+     - fault cal_sar_comparator_polarity (logic_bench row)
