@@ -112,6 +112,22 @@ corner's capacitors call for:
 The span is 0.25 V, so no window that starts at 0.2 V or ends at 0.5 V can hold both
 ends. The window leaves about 15 codes below ff_70C and 6 above ss_0C.
 
+## Model
+
+The behavioural model (`model/`) builds the ladder's state equations from block
+benches on transistors at each corner: each OTA's and FDDTA's admittance (Gm, Go,
+device capacitance) at its ports' common mode, the cubic terms of their
+transconductance, the kit's cmim capacitance per area and perimeter, the wire loads
+and the white and flicker noise currents. It predicts the cutoff, the attenuation at
+500 Hz, THD against amplitude and the integrated noise, and from them the dynamic
+range. The model bench (`bench/model/model_tb.py`) first searches the rail at which
+the transistor ladder, with its FDDTAs extracted, gives 250 Hz, by bisection on the
+drop from 10 to 250 Hz. That is the rail an ideal calibration would find, since the
+calibration holds the cutoff at 250 Hz. It then runs the block benches at that rail
+and compares the model's cutoff with a transistor .ac of the ladder at the same rail
+(`model_agreement`). The comparison at the three corners is in `doc/model_fit.rst`,
+and the equations in the model note (`doc/model.rst`).
+
 ## Set-up
 
 You need the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its d_cosim
@@ -132,7 +148,10 @@ last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN` means that every failing
 item is listed in `signoff/pending`, which CI prints at the end of its run.
 
 Other targets: `make ac CORNER=ss_0C` (the calibrated response at one corner),
-`make layout` (the FDDTA's GDS in `build/layout/`), `make ota-sweep`,
-`make replica`, `make regulator-dc`, `make cal-logic`, `make crossings` (block
-benches at the crossings of the specification's ranges) and `make cal-reltol` (the
-calibration at reltol 1e-4).
+`make layout` (the FDDTA's GDS in `build/layout/`), `make model` (the model bench at
+the three corners, its comparison table in `doc/model_fit.rst` and its THD plot),
+`make cal-logic` (the logic's benches in Icarus, then its OpenROAD flow),
+`make typ-pin` (the typical transient with the clock pin driven all through),
+`make datasheet-figures`, `make ota-sweep`, `make replica`, `make regulator-dc`,
+`make crossings` (block benches at the crossings of the specification's ranges) and
+`make cal-reltol` (the calibration at reltol 1e-5).
