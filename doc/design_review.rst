@@ -169,11 +169,13 @@ that is not written yet is named as such, and its item stands in the pending lis
    * - L7
      - The regulator's loop was judged with 13 unit OTAs as its load.
      - serious
-     - Not done yet. The CI bench still uses 13 unit OTAs (of the doubled unit),
-       which gives 56.9 degrees worst (ss_0C, code 0). A bench with the real load
-       was started, but its operating point fails as the filter's did and a run
-       took about 25 CPU-minutes, so it is not in the project yet.
-     - regulator_pm row at codes 0 and 127 (stand-in load)
+     - The loop bench now loads vcore with the ladder, vcm_ref, vcm_cal and the
+       replica, in the states before and after done, with the DAC as a source of
+       its output resistance, and starts from nodesets of a settled transient
+       (15 to 26 CPU-seconds a run). The worst margin is 53.1 degrees (ss_0C,
+       code 0, after done), against 56.9 with the stand-in (see the regulator
+       note).
+     - regulator_pm row at codes 0 and 127; fault regulator_rc_on_mirror_diode
    * - L8
      - CI took 10,190 CPU-seconds; a 2-core machine would not finish in its
        limit.

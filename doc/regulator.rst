@@ -27,7 +27,7 @@ capacitor from ``oa`` to ``vcore`` would be positive feedback. The Miller capaci
 and the mirror inverts its current into ``oa``. A capacitor of 1.2 pF in series with
 15 MOhm from ``oa`` to ground sets the dominant pole and puts a zero near 9 kHz,
 about where the rail pole sits at light load. A 1 pF MIM capacitor decouples the
-rail, beside the 3.3 to 8.8 pF that the 13-OTA load presents.
+rail, beside the capacitance of the core's devices.
 
 The Miller path lifts the rail pole most where the pass device's gain is highest,
 at light load, and the zero holds the phase there. At heavy load the rail pole is
@@ -78,108 +78,188 @@ The regulator holds 10 MOS, 10 resistors and 3 capacitors.
 Load used in the benches
 ------------------------
 
-The filter core was not finished when the regulator was designed, so every
-regulator bench loads ``vcore`` with 13 instances of the unit OTA
-(``netlist/ota.spice``), each wired as ``xloadK aK bK bK aK vcore 0 ota``. The inputs
-are tied to the opposite outputs, so each OTA sits at its switching point and draws
-its real current. The figures below were taken with the unit OTA of pMOS 1.5/18 um.
-This stand-in draws 25, 141 and 455 nA at codes 0, 64 and 127 (tt_27C), 2.4 to
-164 nA at ss_0C and 157 to 975 nA at ff_70C.
+Every regulator bench loads ``vcore`` with the blocks that sit on it at the top
+level: the ladder (the input OTA and five FDDTAs with their node capacitors), vcm_ref,
+vcm_cal and the replica, with the reference divider that feeds the replica. The
+ladder's inputs sit at vcm through 100 kOhm a side from a common-mode follower, and
+its outputs carry 2 pF a side. The replica's lines are held at their settle levels by
+kit buffers, as between trials and after done, and vcm_cal is powered while ``done``
+is low. The top level's wire loads are included.
 
-Note that the stand-in's capacitance on the rail is smaller than the ladder's may
-be. With 76 pF on each output node, as a ladder node would have, the same OTAs
-presented about 7 to 12 pF above 10 kHz, against 3.3 to 8.8 pF for the stand-in
-(ac bench of one OTA, 0.4 V). With 5 pF more on ``vcore`` the phase margin at code 0
-fell from 59.6 to 49.8 degrees at ss_0C and from 72.8 to 61.4 degrees at tt_27C.
-You should repeat the loop bench with the finished ladder.
+This load draws 8 to 517 nA at ss_0C, 60 to 1,236 nA at tt_27C and 338 to 2,429 nA at
+ff_70C over codes 0 to 127 while the calibration runs. After done, vcm_cal is off and
+the draw at code 127 falls to 301, 740 and 1,500 nA.
+
+Earlier versions of these benches used 13 unit OTAs with their inputs tied to the
+opposite outputs as a stand-in. That stand-in left out vcm_cal and the ladder's node
+capacitors, and its margin at ss_0C and code 0 (56.9 degrees) is 3.8 degrees above
+the real load's.
 
 Measured figures
 ----------------
 
-All figures are from the schematic, with the DAC on ``vset``.
+All figures are from the schematic, with the FDDTA from its extracted layout, and
+the runs are ``signoff sim signoff/arum_gyre.toml BENCH --corner CORNER --samples 0``.
 
-Loop gain, from ``signoff sim signoff/arum_gyre.toml regulator --corner CORNER``,
-which runs codes 0 and 127. The limit is a phase margin of 45 degrees.
+Loop gain, from the ``regulator`` bench at each code (``--at code=0`` or
+``--at code=127``). Each run measures the loop twice, first with vcm_cal powered as
+during the calibration and then after done, and prints both margins, so the row
+holds the worse one to 45 degrees. The CPU time is the user time of the whole
+``signoff sim`` call for one code.
 
-======== ===== =============== ======== ============ ===========
-Corner   Code  Phase margin    UGF      Gain at dc   Gain margin
-======== ===== =============== ======== ============ ===========
-tt_27C   0     72.8 deg        11.6 kHz 47.0 dB      17.6 dB
-tt_27C   127   94.7 deg        8.2 kHz  42.1 dB      28.6 dB
-ss_0C    0     59.6 deg        11.5 kHz 54.4 dB      13.8 dB
-ss_0C    127   96.3 deg        6.4 kHz  44.3 dB      26.5 dB
-ff_70C   0     79.7 deg        12.1 kHz 39.8 dB      22.6 dB
-ff_70C   127   90.1 deg        11.2 kHz 37.1 dB      29.0 dB
-======== ===== =============== ======== ============ ===========
+======== ==== ================= ================= ================= ============ ========
+Corner   Code Phase margin      UGF               Gain at dc        Gain margin  CPU
+======== ==== ================= ================= ================= ============ ========
+tt_27C   0    77.9 / 66.5 deg   7.09 / 8.20 kHz   43.2 / 45.3 dB    23.3 / 21.3  14.5 s
+tt_27C   127  94.4 / 93.5 deg   4.83 / 5.96 kHz   36.8 / 39.5 dB    36.3 / 32.0  15.3 s
+ss_0C    0    59.9 / 53.1 deg   6.92 / 7.01 kHz   51.9 / 54.3 dB    19.9 / 19.3  25.8 s
+ss_0C    127  96.7 / 95.6 deg   3.65 / 4.58 kHz   40.1 / 42.0 dB    34.9 / 30.5  18.0 s
+ff_70C   0    81.0 / 76.9 deg   7.69 / 9.14 kHz   37.1 / 38.9 dB    28.6 / 25.5  18.9 s
+ff_70C   127  90.7 / 89.1 deg   6.70 / 8.06 kHz   28.4 / 33.1 dB    36.8 / 32.5  18.4 s
+======== ==== ================= ================= ================= ============ ========
 
-Two mismatch samples at code 64 (``--corner tt_27C --samples 2``) gave 88.6 degrees,
-9.1 to 9.4 kHz and 43.6 to 43.7 dB.
+The first figure of each pair is with vcm_cal powered, the second after done. The
+worst margin is 53.1 degrees, at ss_0C and code 0 after done. The state after done
+is the weaker one everywhere, because vcm_cal's current, which moves the rail pole
+out, is then gone.
 
-Dc levels and currents, from ``make regulator-dc``, which runs
-``signoff sim signoff/arum_gyre.toml regulator_dc`` at each corner. The error is
-against ``0.40 V + code x 2.362 mV``. The range ends come from a second copy whose
-``vset`` is 0.1 or 0.375 V through 3 MOhm. The own current is the regulator's
-supply current less the core's current and the bleed.
+The same deck with the stand-in load (the previous version of the bench, run with
+ngspice on the headers of the runs above) gave these margins:
 
-============================ ========= ========= =========
-Figure                       tt_27C    ss_0C     ff_70C
-============================ ========= ========= =========
-vcore at code 0              0.40011 V 0.40011 V 0.39944 V
-vcore at code 64             0.55043 V 0.55087 V 0.54911 V
-vcore at code 127            0.69817 V 0.69892 V 0.69612 V
-error at code 0              0.11 mV   0.11 mV   -0.56 mV
-error at code 64             -0.74 mV  -0.30 mV  -2.06 mV
-error at code 127            -1.81 mV  -1.05 mV  -3.85 mV
-error at 0.2 V               0.92 mV   0.54 mV   6.72 mV
-error at 0.75 V              -2.17 mV  -1.35 mV  -4.50 mV
-bleed at code 0              49.8 nA   37.5 nA   73.2 nA
-bleed at code 64             68.5 nA   51.6 nA   100.7 nA
-bleed at code 127            86.9 nA   65.4 nA   127.7 nA
-own current at code 0        11.4 nA   7.3 nA    23.2 nA
-own current at code 64       16.9 nA   8.9 nA    36.3 nA
-own current at code 127      30.6 nA   15.2 nA   58.5 nA
-============================ ========= ========= =========
+======== ============ ============ ========================
+Corner   Code 0       Code 127     UGF at code 0 and 127
+======== ============ ============ ========================
+tt_27C   72.1 deg     95.3 deg     9.15 and 6.03 kHz
+ss_0C    56.9 deg     97.7 deg     8.61 and 4.63 kHz
+ff_70C   79.5 deg     91.0 deg     9.71 and 8.44 kHz
+======== ============ ============ ========================
 
-The own current grows with the load, because the diode of the pass mirror carries
-1/24 of the pass current. At tt_27C and code 64 the regulator draws 226 nA from
-``vdd`` (271 nW), of which 141 nA feeds the core, 69 nA is the bleed and 17 nA is its
-own. The errors are systematic: ``oa`` must move with the load, and the OTA's finite
-gain turns that into an offset. The calibration takes them out with the rest of the
-rail error.
+At the crossings of ``bench/crossings/crossings.toml`` the loop bench gave 52.9 and
+59.7 degrees at ss_0C_1v32 and 77.2 and 81.1 degrees at ff_70C_1v08, both at code 0.
+The other crossings and codes were not run.
 
-Start-up and code steps, from ``bench/regulator/regulator_tb_startup_tran.spice``.
-``vdd`` ramps from 0 in 100 us with ``vref`` present and code 64. The settling time
-counts from the start of the ramp until ``vcore`` stays within 1 mV of its final
-value (limit 1 ms). A code step is settled when ``vcore`` stays within 0.1 LSB
-(0.236 mV) of its final value (limit 305 us).
+The bench replaces the DAC with a source at the code's level through the DAC's
+output resistance. The DAC drives only the input pair's gate and is no part of the
+loop. A run of the DAC alone (ac current into ``vset``) gave 2.8 and 3.2 MOhm at
+tt_27C, 3.9 and 11.5 MOhm at ss_0C and 1.9 and 2.1 MOhm at ff_70C at codes 0 and
+127, and the bench uses the ss_0C values at every corner. At ss_0C and code 0 the
+margin after done is 53.21 degrees with 1 Ohm and 53.02 degrees with 12 MOhm.
+
+Dc levels and currents, from ``make regulator-dc``, which runs the ``regulator_dc``
+bench at each corner. The error is against ``0.40 V + code x 2.362 mV``. The range
+ends come from a second copy with its own core load, whose ``vset`` is 0.1 or 0.375 V
+through 3 MOhm. The own current is the regulator's supply current less the core's
+current and the bleed. ``done`` rises at 3 ms, after code 127 has been read, and the
+shift is the rail's move at code 127 when vcm_cal turns off.
 
 ============================ ========= ========= =========
 Figure                       tt_27C    ss_0C     ff_70C
 ============================ ========= ========= =========
-start-up settled             0.250 ms  0.277 ms  0.183 ms
-code 64 to 127 settled       192 us    262 us    117 us
-code 127 to 0 settled        162 us    179 us    118 us
+vcore at code 0              0.39972 V 0.39999 V 0.39837 V
+vcore at code 64             0.54953 V 0.55040 V 0.54693 V
+vcore at code 127            0.69648 V 0.69791 V 0.69158 V
+error at code 0              -0.28 mV  -0.01 mV  -1.63 mV
+error at code 64             -1.64 mV  -0.77 mV  -4.24 mV
+error at code 127            -3.50 mV  -2.06 mV  -8.39 mV
+error at 0.2 V               0.87 mV   0.53 mV   4.03 mV
+error at 0.75 V              -4.05 mV  -2.43 mV  -10.11 mV
+core current at code 0       60 nA     8 nA      338 nA
+core current at code 64      362 nA    88 nA     1,069 nA
+core current at code 127     1,236 nA  517 nA    2,429 nA
+core current after done      740 nA    301 nA    1,500 nA
+shift at done, code 127      0.89 mV   0.47 mV   2.75 mV
+bleed at code 0              49.8 nA   37.5 nA   73.1 nA
+bleed at code 127            86.7 nA   65.3 nA   126.8 nA
+own current at code 0        12.9 nA   7.5 nA    30.4 nA
+own current at code 64       25.9 nA   11.4 nA   60.9 nA
+own current at code 127      62.6 nA   29.8 nA   116.8 nA
+CPU                          103 s     139 s     133 s
 ============================ ========= ========= =========
 
-That bench has no entry in ``signoff/arum_gyre.toml`` yet. It was run with ngspice
-on the header and cells that ``signoff sim`` writes for ``regulator_dc`` at the same
-corner. The ss_0C step up leaves 43 us of margin.
+The errors grow with the load, because ``oa`` must move with the pass current and
+the OTA's finite gain turns that into an offset. With the real load the error at
+code 127 is twice the stand-in's (-3.50 against -1.81 mV at tt_27C, -8.39 against
+-3.85 mV at ff_70C). The calibration takes the error out with the rest of the rail
+error, and ff_70C calibrates near the bottom of the window, where the error is
+-1.6 mV.
+
+Start-up and code steps, from the ``regulator_startup`` bench. ``vdd`` ramps from 0
+in 100 us with ``vref`` present and code 64, and vcm_cal is powered throughout. The
+settling time counts from the start of the ramp until ``vcore`` stays within 1 mV of
+its final value (limit 1 ms). A code step is settled when ``vcore`` stays within
+0.1 LSB (0.236 mV) of its value 1 ms later. The settle phase of a trial is 305 us.
+
+============================ ========= ========= =========
+Figure                       tt_27C    ss_0C     ff_70C
+============================ ========= ========= =========
+start-up settled             0.291 ms  0.368 ms  0.201 ms
+code 64 to 127 settled       229 us    311 us    139 us
+code 127 to 0 settled        416 us    372 us    252 us
+``vset`` 64 to 127 settled   7.9 us    11.5 us   4.9 us
+CPU                          93 s      93 s      80 s
+============================ ========= ========= =========
+
+The full-scale steps miss the 305 us settle phase at tt_27C (down) and ss_0C (both).
+The rail is within 1 mV of its final value about 200 us after the step down at
+tt_27C, and then creeps back from a 0.67 mV undershoot with vcm, which vcm_ref brings
+down slowly at the low rail (vcm is still 19 mV high 250 us after the step). The tail
+is the load's common mode seen through the loop's dc gain, not ringing. The
+calibration steps by at most 32 codes, so these full-scale figures bound its case.
+Steps of 8 to 32 codes were not run with this load. The filter bench's ``trial_cm``
+figure, which misses its limit at ss_0C, also finds the rail still settling at the end
+of a settle phase.
 
 Benches
 -------
 
 ``regulator_tb_loop.spice`` opens the loop of a ``regulator_core`` between ``tap``
-and ``vfb`` with a 1 GH inductor, which holds the dc loop, and brings the test
-signal in through a 1 GF capacitor. The loop gain is ``-v(tap)/v(vfb)``. A closed
-``regulator`` with its own DAC and load sits beside it and gives ``break_shift_mv``,
-the difference of the two rails, which stayed below 1e-4 mV at every corner. Under
-mismatch the two copies differ by about 1 mV, so that figure then means nothing.
-The bench stops with an error if ``vset`` or ``vcore`` is far off its target after
-the operating point.
+and ``vfb``. It reads ``regulator_core`` from ``netlist/regulator.spice`` with an
+``.include``, since the deck holds no ``regulator`` instance of its own. For each of
+the two states it runs these steps:
+
+#. A transient from a supply ramp with the loop closed settles the circuit, 5 ms
+   with vcm_cal powered, or 14 ms with ``done`` rising at 5 ms.
+#. The last point of 75 nodes (the rail, the loop, the regulator's internal nodes,
+   the ladder's node pairs, the replica's nodes and vcm_cal's stack) becomes their
+   ``.nodeset`` values through ``alterparam`` and ``reset``.
+#. The break becomes a 1 GH inductor, which holds the dc loop, and a 1 GF capacitor,
+   which brings in the test signal, and the operating point is solved from the
+   nodesets.
+#. The bench stops with an error, and prints no margin, if ``vset`` is more than
+   2 mV off its source, ``vcore`` more than 10 mV off twice ``vset``, or the ladder's
+   output common mode outside 0.3 to 0.6 of ``vcore``. A transient fallback leaves
+   the rail near 0 V, so these checks catch it.
+#. An ac run from 0.1 Hz to 10 MHz gives the loop gain ``-v(tap)/v(vfb)``.
+
+``break_shift_mv`` is the rail at the operating point less the rail at the end of the
+settling transient (below 0.011 mV everywhere). The margin is 180 degrees plus the
+phase at the crossover, and a phase above 0 degrees there is counted from -360
+degrees, so a loop whose phase has turned past -180 degrees fails instead of showing
+a margin above 180 degrees. The bench also stops if the phase at 0.1 Hz is more than
+30 degrees off 0, which would mean positive feedback at dc.
 
 ``regulator_tb_dc.spice`` and ``regulator_tb_startup_tran.spice`` start from a supply
-ramp and take every level and current from the transient. The code lines are driven
-through 2 kOhm with 10 ns edges in place of the kit buffers.
+ramp and take every level and current from the transient. They hold the core load
+in a bench subcircuit, ``core_load``, and drive the DAC's code lines through 2 kOhm
+with 10 ns edges in place of the kit buffers.
+
+Planted fault
+-------------
+
+``tests/faults/regulator_rc_on_mirror_diode.patch`` returns the dominant-pole R-C
+(``xca``) to the mirror diode ``dd`` in place of ``oa``. On a patched copy the loop
+bench gave these margins (the first with vcm_cal powered, the second after done):
+
+======== ================== ==================
+Corner   Code 0             Code 127
+======== ================== ==================
+tt_27C   26.1 / 11.1 deg    69.0 / 64.2 deg
+ss_0C    0.4 / -4.1 deg     70.0 / 64.0 deg
+ff_70C   49.6 / 37.0 deg    67.5 / 62.3 deg
+======== ================== ==================
+
+The row therefore fails at every corner through code 0. Code 127 keeps more than
+60 degrees, because the load's conductance holds the rail pole far out there.
 
 Design failures
 ---------------
@@ -209,18 +289,51 @@ A 66 um gate and the 1:24 mirror bring that error to 6.7 mV.
 The DAC's first thin-oxide switches leaked through their gates and put the rail
 19 mV high. See the DAC note.
 
+With the real load the full-scale code steps settle to 0.1 LSB in up to 416 us
+(tt_27C, 127 to 0), against the 305 us settle phase, while the stand-in settled
+within 262 us. The tail follows vcm, which vcm_ref restores slowly at a low rail,
+through the load's current and the loop's finite dc gain. This is not fixed: the
+regulator and the load are unchanged, and the steps of the calibration (32 codes at
+most) were not measured with this load.
+
+The loop bench first took the margin as 180 degrees plus the phase at the crossover.
+On a test copy with the zero resistor returned to ``vcore`` the phase there was
++212 degrees, and the bench printed a margin of 392 degrees, which would pass. A
+phase above 0 degrees at the crossover is now counted from -360 degrees, which gives
+32 degrees for that copy.
+
 Simulation traps
 ----------------
 
-The loop bench's operating point failed at ss_0C or tt_27C, once the core OTA was
-changed, with a singular matrix on a DAC string node. Starting values for the rail,
-the tap and ``vset`` (``.nodeset``) and 1e14 Ohm from every node to ground
-(``.option rshunt=1e14``) fixed it. The shunts move ``vcore`` by about 0.02 mV.
+The full-supply operating point of the loaded loop bench converges by gmin stepping
+while vcm_cal is powered, but after done it failed at tt_27C and code 0 and at ss_0C
+at both codes. Gmin and source stepping then fail as well, and ngspice silently falls
+back to a transient operating point of 10 us, which leaves the rail near 0 V. The
+bench therefore settles the circuit in a transient and starts the operating point
+from nodesets at its last values. Four things were found on the way:
+
+- A second ``op`` does not start from the first one's solution. The first Newton
+  iteration initialises the devices' junctions and ignores the previous solution, so
+  only ``.nodeset`` values carry a settled state into the operating point, and
+  ``alterparam`` with ``reset`` is the only way to set them from the deck itself.
+- The nodesets must cover the regulator's internal nodes and vcm_cal's stack as well
+  as the rail, the ladder and the replica. Without either group the operating point
+  after done failed at ss_0C or at tt_27C.
+- The settling transient must be long enough. After done at ss_0C the replica's
+  output common mode still moves by about 8 mV/ms 10 ms into the run (0.25 V against
+  0.15 V at the operating point), and the operating point failed from a 4 ms settle
+  even with a nodeset on every node. It converged from 9 ms after done.
+- With the DAC in the deck, its 761 nodes (with its own nodesets at 0.275 V on the
+  tree) had no starts, and the operating point also failed at tt_27C and code 127.
+  The bench uses a source in its place.
 
 A failed operating point goes on as a transient one. In the dc bench at ss_0C this
 once happened, and the DAC string then stayed 0.8 mV low at tap 0 for the whole
-run, although the same string in a dc sweep divides exactly. The dc bench therefore
-starts from a supply ramp, and the loop bench checks its operating point.
+run, although the same string in a dc sweep divides exactly. The dc and start-up
+benches therefore start from a supply ramp and need no operating point.
+
+In ngspice's control language ``>`` in a ``let`` expression is read as an output
+redirection, so the bench compares with ``gt``.
 
 With the kit buffer cells on the code lines, ngspice stopped on timestep too small
 at a code step at ff_70C, whatever the edge rate. The transient benches drive the

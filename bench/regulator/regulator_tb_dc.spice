@@ -1,4 +1,47 @@
 * regulator dc levels at codes 0, 64 and 127 with the core load
+.include netlist/ladder.spice
+
+* core load as at the top level
+* The replica's lines sit at their settle levels, and done_in powers vcm_cal while it
+* is low, as during the calibration.
+.subckt core_load vcore done_in vref vdd vss
+xladder in_p in_n out_p out_n vcore vss ladder
+xvcm vcm vcore vss vcm_ref
+xrefdiv vref rst_hi step_a step_b step_c vss refdiv
+xreplica rst_hi step_a step_b step_c vcm_rep settle settle_n straight straight_n cross cross_n
++ cap_p cap_n vcore vss replica
+xvcmcal vcm vcm_rep done done_n vcore vss vcm_cal
+
+* ladder input around vcm through 100 kOhm a side, output load 2 pF a side
+ecm cm_src vss vcm vss 1
+rsp cm_src in_p 100k
+rsn cm_src in_n 100k
+clp out_p vss 2p
+cln out_n vss 2p
+
+* replica lines and done from kit cells
+xbsettle settle vdd vdd vss sg13g2_buf_1
+xbsettlen settle_n vss vdd vss sg13g2_buf_1
+xbstraight straight vss vdd vss sg13g2_buf_1
+xbstraightn straight_n vdd vdd vss sg13g2_buf_1
+xbcross cross vss vdd vss sg13g2_buf_1
+xbcrossn cross_n vdd vdd vss sg13g2_buf_1
+xbdone done done_in vdd vss sg13g2_buf_1
+xdonen done_n done vdd vss sg13g2_inv_1
+
+* wire loads of the top level
+xwvcm vcm vss cparasitic c=150f
+xwcapp cap_p vss cparasitic c=20f
+xwcapn cap_n vss cparasitic c=20f
+xwsettle settle vss cparasitic c=40f
+xwsettlen settle_n vss cparasitic c=40f
+xwstraight straight vss cparasitic c=40f
+xwstraightn straight_n vss cparasitic c=40f
+xwcross cross vss cparasitic c=40f
+xwcrossn cross_n vss cparasitic c=40f
+xwdonen done_n vss cparasitic c=20f
+.ends core_load
+
 * bench supplies
 * vdd ramps in 100 us, so that the run needs no operating point
 vsup vsup 0 pwl(0 0 100u {vdd})
@@ -6,6 +49,10 @@ rsup vsup vdd 1
 cvdd vdd 0 100p
 vrefsrc vrefsrc 0 {vref}
 rref vrefsrc vref 1k
+
+* done low through the codes, rising at 3 ms
+vdone done_src 0 pwl(0 0 3m 0 3.00001m {vdd})
+rdone done_src done_in 2k
 
 * code 0, then 64 at 1 ms, then 127 at 2 ms, following the supply ramp
 * 2 kOhm stands for the kit buffer of each bit. With the kit cells here, ngspice
@@ -46,19 +93,7 @@ xreg vset vref vcore vddreg 0 regulator
 vmload vcore vload 0
 xwvset vset 0 cparasitic c=20f
 xwvcore vcore 0 cparasitic c=150f
-xload1 loada1 loadb1 loadb1 loada1 vload 0 ota
-xload2 loada2 loadb2 loadb2 loada2 vload 0 ota
-xload3 loada3 loadb3 loadb3 loada3 vload 0 ota
-xload4 loada4 loadb4 loadb4 loada4 vload 0 ota
-xload5 loada5 loadb5 loadb5 loada5 vload 0 ota
-xload6 loada6 loadb6 loadb6 loada6 vload 0 ota
-xload7 loada7 loadb7 loadb7 loada7 vload 0 ota
-xload8 loada8 loadb8 loadb8 loada8 vload 0 ota
-xload9 loada9 loadb9 loadb9 loada9 vload 0 ota
-xload10 loada10 loadb10 loadb10 loada10 vload 0 ota
-xload11 loada11 loadb11 loadb11 loada11 vload 0 ota
-xload12 loada12 loadb12 loadb12 loada12 vload 0 ota
-xload13 loada13 loadb13 loadb13 loada13 vload 0 ota
+xload vload done_in vref vdd 0 core_load
 
 * ends of the range on a second copy, 0.2 V until 1.5 ms, then 0.75 V, through
 * about the dac's source resistance
@@ -66,19 +101,7 @@ vedgeset edgeset 0 pwl(0 0.1 1.5m 0.1 1.50001m 0.375)
 redgeset edgeset vsetedge 3meg
 xregedge vsetedge vref vedge vdd 0 regulator
 xwvedge vedge 0 cparasitic c=150f
-xedge1 edgea1 edgeb1 edgeb1 edgea1 vedge 0 ota
-xedge2 edgea2 edgeb2 edgeb2 edgea2 vedge 0 ota
-xedge3 edgea3 edgeb3 edgeb3 edgea3 vedge 0 ota
-xedge4 edgea4 edgeb4 edgeb4 edgea4 vedge 0 ota
-xedge5 edgea5 edgeb5 edgeb5 edgea5 vedge 0 ota
-xedge6 edgea6 edgeb6 edgeb6 edgea6 vedge 0 ota
-xedge7 edgea7 edgeb7 edgeb7 edgea7 vedge 0 ota
-xedge8 edgea8 edgeb8 edgeb8 edgea8 vedge 0 ota
-xedge9 edgea9 edgeb9 edgeb9 edgea9 vedge 0 ota
-xedge10 edgea10 edgeb10 edgeb10 edgea10 vedge 0 ota
-xedge11 edgea11 edgeb11 edgeb11 edgea11 vedge 0 ota
-xedge12 edgea12 edgeb12 edgeb12 edgea12 vedge 0 ota
-xedge13 edgea13 edgeb13 edgeb13 edgea13 vedge 0 ota
+xedgeload vedge done_in vref vdd 0 core_load
 
 * one divider unit alone turns the bottom unit's voltage into the bleed current
 vunit unit 0 0.1
@@ -86,7 +109,7 @@ xunit unit 0 0 rhigh w=0.5u l=77u b=3
 
 .control
 * levels and currents at the end of each code, from the transient
-tran 1u 3m 0 1u
+tran 1u 4m 0 1u
 meas tran vcore_code0 find v(vcore) at=999u
 meas tran supply0 avg i(vmreg) from=949u to=999u
 meas tran load0 avg i(vmload) from=949u to=999u
@@ -102,6 +125,8 @@ meas tran bottom127 avg v(xreg.xcore.db3) from=2949u to=2999u
 meas tran vcore_low find v(vedge) at=1499u
 meas tran vcore_high find v(vedge) at=2999u
 meas tran iunit avg i(vunit) from=2900u to=2999u
+meas tran vcore_done find v(vcore) at=3999u
+meas tran load_done avg i(vmload) from=3949u to=3999u
 
 let runit = -0.1/iunit
 let vcore_err_code0_mv = (vcore_code0 - (0.4 + 0*2.362m))*1000
@@ -115,10 +140,17 @@ let bleed_code127_na = bottom127/runit*1e9
 let own_code127_na = (supply127 - load127)*1e9 - bleed_code127_na
 let vcore_err_low_mv = (vcore_low - 0.2)*1000
 let vcore_err_high_mv = (vcore_high - 0.75)*1000
+let done_shift_mv = (vcore_done - vcore_code127)*1000
+let load_code0_na = load0*1e9
+let load_code64_na = load64*1e9
+let load_code127_na = load127*1e9
+let load_done_na = load_done*1e9
 print vcore_code0 vcore_code64 vcore_code127
 print vcore_err_code0_mv vcore_err_code64_mv vcore_err_code127_mv
 print vcore_err_low_mv vcore_err_high_mv
 print bleed_code0_na bleed_code64_na bleed_code127_na
 print own_code0_na own_code64_na own_code127_na
+print load_code0_na load_code64_na load_code127_na load_done_na
+print done_shift_mv
 .endc
 .end

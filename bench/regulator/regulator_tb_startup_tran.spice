@@ -1,10 +1,56 @@
 * regulator start-up and code steps
+.include netlist/ladder.spice
+
+* core load as at the top level
+* The replica's lines sit at their settle levels, and done_in powers vcm_cal while it
+* is low, as during the calibration.
+.subckt core_load vcore done_in vref vdd vss
+xladder in_p in_n out_p out_n vcore vss ladder
+xvcm vcm vcore vss vcm_ref
+xrefdiv vref rst_hi step_a step_b step_c vss refdiv
+xreplica rst_hi step_a step_b step_c vcm_rep settle settle_n straight straight_n cross cross_n
++ cap_p cap_n vcore vss replica
+xvcmcal vcm vcm_rep done done_n vcore vss vcm_cal
+
+* ladder input around vcm through 100 kOhm a side, output load 2 pF a side
+ecm cm_src vss vcm vss 1
+rsp cm_src in_p 100k
+rsn cm_src in_n 100k
+clp out_p vss 2p
+cln out_n vss 2p
+
+* replica lines and done from kit cells
+xbsettle settle vdd vdd vss sg13g2_buf_1
+xbsettlen settle_n vss vdd vss sg13g2_buf_1
+xbstraight straight vss vdd vss sg13g2_buf_1
+xbstraightn straight_n vdd vdd vss sg13g2_buf_1
+xbcross cross vss vdd vss sg13g2_buf_1
+xbcrossn cross_n vdd vdd vss sg13g2_buf_1
+xbdone done done_in vdd vss sg13g2_buf_1
+xdonen done_n done vdd vss sg13g2_inv_1
+
+* wire loads of the top level
+xwvcm vcm vss cparasitic c=150f
+xwcapp cap_p vss cparasitic c=20f
+xwcapn cap_n vss cparasitic c=20f
+xwsettle settle vss cparasitic c=40f
+xwsettlen settle_n vss cparasitic c=40f
+xwstraight straight vss cparasitic c=40f
+xwstraightn straight_n vss cparasitic c=40f
+xwcross cross vss cparasitic c=40f
+xwcrossn cross_n vss cparasitic c=40f
+xwdonen done_n vss cparasitic c=20f
+.ends core_load
+
 * vdd ramps in 100 us, vref is there from the start
 vsup vsup 0 pwl(0 0 100u {vdd})
 rsup vsup vdd 1
 cvdd vdd 0 100p
 vrefsrc vrefsrc 0 {vref}
 rref vrefsrc vref 1k
+
+* done held low, as during the calibration
+rdone 0 done_in 2k
 
 * code 64, 127 at 3 ms, 0 at 4 ms, following the supply ramp
 * 2 kOhm stands for the kit buffer of each bit, as in the dc bench.
@@ -42,19 +88,7 @@ xdac vref code0 code1 code2 code3 code4 code5 code6 code_n0 code_n1 code_n2 code
 xreg vset vref vcore vdd 0 regulator
 xwvset vset 0 cparasitic c=20f
 xwvcore vcore 0 cparasitic c=150f
-xload1 loada1 loadb1 loadb1 loada1 vcore 0 ota
-xload2 loada2 loadb2 loadb2 loada2 vcore 0 ota
-xload3 loada3 loadb3 loadb3 loada3 vcore 0 ota
-xload4 loada4 loadb4 loadb4 loada4 vcore 0 ota
-xload5 loada5 loadb5 loadb5 loada5 vcore 0 ota
-xload6 loada6 loadb6 loadb6 loada6 vcore 0 ota
-xload7 loada7 loadb7 loadb7 loada7 vcore 0 ota
-xload8 loada8 loadb8 loadb8 loada8 vcore 0 ota
-xload9 loada9 loadb9 loadb9 loada9 vcore 0 ota
-xload10 loada10 loadb10 loadb10 loada10 vcore 0 ota
-xload11 loada11 loadb11 loadb11 loada11 vcore 0 ota
-xload12 loada12 loadb12 loadb12 loada12 vcore 0 ota
-xload13 loada13 loadb13 loadb13 loada13 vcore 0 ota
+xload vcore done_in vref vdd 0 core_load
 
 .control
 tran 1u 5m 0 1u
