@@ -205,9 +205,7 @@ tt_27C, and then creeps back from a 0.67 mV undershoot with vcm, which vcm_ref b
 down slowly at the low rail (vcm is still 19 mV high 250 us after the step). The tail
 is the load's common mode seen through the loop's dc gain, not ringing. The
 calibration steps by at most 32 codes, so these full-scale figures bound its case.
-Steps of 8 to 32 codes were not run with this load. The filter bench's ``trial_cm``
-figure, which misses its limit at ss_0C, also finds the rail still settling at the end
-of a settle phase.
+Steps of 8 to 32 codes were not run with this load.
 
 Benches
 -------

@@ -54,7 +54,7 @@ xcc vcore dd cap_cmim w=10u l=10u
 xca oa caz cap_cmim w=28u l=28u
 xrz caz vss vss rhigh w=0.5u l=150u b=30
 
-* decoupling, 1 pF beside the 3.3 to 8.8 pF of the 13-OTA load
+* decoupling, 1 pF beside the 7 to 12 pF that the core blocks present above 10 kHz
 xcl vcore vss cap_cmim w=26u l=26u
 
 .ends regulator_core
