@@ -22,76 +22,79 @@ every corner. The IP runs from 1.08 to 1.32 V and 0 to 70 C.
 
 ## Results
 
-The figures below are from `.ci/run` in a fresh clone of commit c8df241 (with the
+The figures below are from `.ci/run` in a fresh clone of commit 4a4027f (with the
 specification's folder beside it), run on 2026-12-23: `signoff run
-signoff/arum_gyre.toml` with every analog block on transistors, the FDDTA taken
-from its extracted layout (capacitance only), the rest schematic and the logic
-co-simulated, and `signoff run signoff/fddta.toml` for the drawn FDDTA. Nothing
-here comes from a behavioural model, which does not exist yet. The commits after
-c8df241 change only documents, comments and the pending list.
+signoff/arum_gyre.toml` with every analog block on transistors, the FDDTA taken from
+its extracted layout (capacitance only), the rest schematic and the logic
+co-simulated, and `signoff run signoff/fddta.toml` for the drawn FDDTA. The dynamic
+range and the model's cutoff come from the behavioural model; every other figure
+comes from ngspice on transistors. The run ended with `SIGNOFF OPEN` for arum_gyre
+(every locked row met, the project's own trial_cm row missed and listed) and
+`SIGNOFF PASS` for the FDDTA, in 1,043 s of wall time on 8 cores, and .ci/run printed
+6,313 CPU-seconds.
 
-| Corner | Code found | Rail found (V) | Rail after done (V) | Cutoff (Hz) | Gain at 25 Hz (dB) | Noise, whole circuit (uVrms) | Noise, ladder alone, schematic / extracted (uVrms) | Filter bench CPU (s) |
+| Corner | Code found | Rail of the last trial (V) | Rail after done (V) | Cutoff (Hz) | Gain at 25 Hz (dB) | Noise, whole circuit (uVrms) | Noise, ladder alone, schematic / extracted (uVrms) | Filter bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C | 74 | 0.5764 | 0.5736 | 249.9 | -6.41 | 42.7 | 42.66 / 42.65 | 1334 |
-| ss_0C | 119 | 0.6861 | 0.6798 | 236.6 | -5.89 | 39.5 | 37.96 / 37.95 | 1248 |
-| ff_70C | 15 | 0.4345 | 0.4342 | 241.2 | -6.93 | 48.4 | 50.91 / 50.88 | 1368 |
+| tt_27C | 74 | 0.5754 | 0.5736 | 249.9 | -6.41 | 42.7 | 42.79 / 42.78 | 340 |
+| ss_0C | 119 | 0.6794 | 0.6798 | 236.6 | -5.89 | 39.5 | 37.99 / 37.98 | 341 |
+| ff_70C | 16 | 0.4381 | 0.4365 | 245.0 | -6.92 | 47.8 | 51.55 / 51.52 | 334 |
 
-The whole-circuit noise comes from the filter bench's .noise at the code found,
-with the FDDTA extracted. The ladder-alone figures come from the ladder_noise bench
-with its rail trimmed to 250 Hz, extracted in the FDDTA's configuration and
+The rail of the last trial is the rail just before done, at the last trial's code,
+which differs from the final code when the last trial clears bit 0 (tt_27C, ff_70C).
+The whole-circuit noise comes from the filter bench's .noise at the code found, with
+the FDDTA extracted; ngspice has no periodic noise analysis, and the clocked parts
+are idle after done. The ladder-alone figures come from the ladder_noise bench with
+its rail trimmed to 250 Hz, extracted in the FDDTA's configuration (CI run) and
 schematic from `signoff sim signoff/fddta.toml ladder_noise --schematic`.
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| main_typ | -6.41 dB, code 74, done at 18.03 ms | -9 to -3 dB | typ bench, tt_27C |
-| main | -6.93 dB worst (ff_70C) | -9 to -3 dB | filter bench, three corners |
+| main_typ | -6.41 dB, code 74 | -9 to -3 dB | typ bench, tt_27C |
+| main | -6.92 dB worst (ff_70C) | -9 to -3 dB | filter bench, three corners |
 | cutoff | 236.6 Hz lowest (ss_0C), 249.9 Hz highest (tt_27C) | 230 to 270 Hz | filter bench, three corners |
-| cutoff_mismatch | 247.5 to 254.9 Hz over the 8 samples (codes 73 to 76), none stopped | 230 to 270 Hz | filter bench, 8 samples at tt_27C |
-| atten500 | 29.7 dB worst (tt_27C) | 25 dB or more | filter bench, three corners |
+| cutoff_mismatch | 247.5 to 254.7 Hz over the 8 samples (codes 73 to 75), none stopped | 230 to 270 Hz | filter bench, 8 samples at tt_27C |
+| atten500 | 29.2 dB worst (ff_70C) | 25 dB or more | filter bench, three corners |
 | thd | -54.7 dB worst (ss_0C) | -40 dB or less | filter bench, three corners |
-| noise | 48.4 uVrms worst (ff_70C); 50.9 uVrms for the ladder alone | 60 uVrms or less | filter bench; ladder_noise, extracted |
+| noise | 47.8 uVrms worst (ff_70C); 51.5 uVrms for the ladder alone | 60 uVrms or less | filter bench; ladder_noise, extracted |
 | cal_time | 18.008 ms at every corner | 30 ms or less | filter bench, three corners |
 | power | 0.590 uW | 1 uW or less | filter bench, tt_27C |
-| regulator_pm | 56.9 deg worst (ss_0C, code 0), with a stand-in load of 13 unit OTAs | 45 deg or more | regulator bench, codes 0 and 127 |
+| dynamic_range | 58.4 dB worst (ss_0C), model | 46 dB or more | model bench, three corners |
+| model_agreement | 0.055% worst (tt_27C) | 3% or less | model bench, three corners |
+| regulator_pm | 53.1 deg worst (ss_0C, code 0, after done), with the ladder, vcm_ref, vcm_cal and the replica as the load | 45 deg or more | regulator bench, codes 0 and 127 |
 | startup | 0.43 ms worst (ss_0C), 0.10 ms at tt_27C, 0.07 ms at ff_70C | 1 ms or less | startup bench, three corners |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | cal_logic bench |
+| setup_slow, setup_fast | 999.6 and 999.8 ns (the reset's 1,000 ns bound; the worst clocked path has about 15,000 ns) | 0 ns or more | cal_flow bench, routed layout |
+| hold_slow, hold_fast | 0.278 and 0.117 ns | 0 ns or more | cal_flow bench, routed layout |
+| route_violations | 0 | 0 | cal_flow bench |
 | cutoff_37C (own row) | 264.7 Hz at 37 C with the code found at 27 C | 230 to 270 Hz | filter bench, tt_27C |
-| trial_cm (own row) | 0.505 mV at ss_0C (misses), 0.270 at tt_27C, 0.280 at ff_70C | 0.5 mV or less | filter bench, three corners |
-| FDDTA DRC, LVS | no violation; 60 devices and 8 ports match | clean | fddta configuration |
+| trial_cm (own row) | 0.504 mV at ss_0C (misses), 0.269 at tt_27C, 0.285 at ff_70C | 0.5 mV or less | filter bench, three corners |
+| FDDTA DRC, LVS | no violation; devices and ports match | clean | fddta configuration |
 
-The CI run took 57 minutes of wall time on 8 cores, 3,407 s of them in `make check`,
-and .ci/run printed 18,182 CPU-seconds, against the aim of 7,200. Each filter bench run
-costs 1,250 to 1,370 CPU-seconds (eleven runs: three corners and eight samples),
-almost all of it in the 18 ms calibration transient, whose clock edges force
-about 16 time steps each. On a 2-core machine this CI would take about two and a
-half hours and would not finish in its limit. The drift row now comes from the
-filter bench's own run, and the DAC's resistor count fell from 513 to 318, but
-the ladder, the replica and the kit buffers on every logic pin remain.
+The four planted faults were each caught in the same run: the comparator polarity
+slip in the logic (logic_bench), C3 drawn at C2's size (model_agreement, about 10%),
+the regulator's dominant-pole capacitor returned to the mirror diode
+(regulator_pm) and the FDDTA's input pMOS sources drawn on vss (LVS).
 
-The figures above hold with these caveats, each written down in the design notes:
+The calibration in the filter and typ benches drives the clock pin for its first
+four cycles and then clocks the logic from a digital source, because each edge of
+the pin cost about 20 time steps of the whole circuit (see the integration note).
+The typ bench found the same code and the same gain to 0.0001 dB as the
+pin-clocked transient (`make typ-pin`, 935 CPU-s against 367).
 
-- The core rail falls by 6.3 mV at ss_0C (2.8 mV at tt_27C) when done switches off
-  the replica's common-mode source, so the filter runs about 2.7 codes below the
-  rail at which it was calibrated at ss_0C. This is why ss_0C lands at 236.6 Hz
-  while the ladder alone gives 250 Hz at the calibrated rail. The fix, a load on
-  vcore that does not change at done or a regulator with more loop gain, is not
-  made yet.
-- The regulator's phase margin in CI is still judged with 13 unit OTAs as its load
-  (now of the doubled unit), not with the ladder. A loop bench with the ladder,
-  vcm_ref, vcm_cal and the replica as its load was started but is not part of this
-  commit: its operating point fails like the filter's did and each run took about
-  25 CPU-minutes.
+These caveats stand, each written down in the design notes:
+
+- The model's dynamic range comes from its own THD against amplitude and its own
+  noise, which agree with the transistor ladder within 0.4 dB and 4%.
+- The replica gates' common mode ends the second trial 0.504 mV off the settled vcm
+  at ss_0C, because vcm_cal's output is still settling then (pending list).
 - The replica gates' common mode falls by up to 4.6 mV within 20 us after each
-  settle phase ends (ss_0C, trial 2, calibration record), an effect that grows with
-  the code step and is not explained yet. It is part of the replica's systematic
-  error, which the centring absorbs at each corner.
-- The comparator's offset bench stops with 'timestep too small' at one crossing
-  (ss transistors, 0 C, 1.32 V); see the crossings note.
-
-The model, the logic's OpenROAD flow and three of the four planted faults are not
-built yet, so the dynamic range, model agreement and slack rows stand in the
-pending list as parts not built. The layout fault (input pMOS sources drawn on
-vss) is planted in the FDDTA's configuration and caught by LVS.
+  settle phase ends, an effect that grows with the code step and is not explained
+  yet. It is part of the replica's systematic error, which the centring absorbs.
+- Full-scale code steps (64 to 127, 127 to 0) settle to 0.1 LSB in up to 416 us
+  with the real load, more than the 305 us settle phase, though the calibration's
+  own steps are 32 codes at most (regulator note).
+- The comparator's offset bench stops with 'timestep too small' at one crossing (ss
+  transistors, 0 C, 1.32 V); see the crossings note and the pending list.
 
 ## Rail window
 
