@@ -183,8 +183,11 @@ that is not written yet is named as such, and its item stands in the pending lis
      - The DAC's end sections are built of double units (513 to 318 resistors)
        with nodesets that fix the first matrix ordering, the drift figure comes
        from the filter bench's own run, and .ci/run prints its CPU time. The
-       calibration transient still costs about 1,000 CPU-seconds a run, so the
-       7,200 CPU-second aim is not met (README).
+       calibrations clock the logic from a digital source after the pin's first
+       four cycles (integration note), which took a filter bench run from about
+       1,300 to 340 CPU-seconds in CI. The CI run of 4a4027f took 6,313
+       CPU-seconds and 1,043 s of wall time on 8 cores, with the model, the flow
+       and all four faults.
      - ci: CPU time line of .ci/run
    * - L9
      - The drift row missed only because the cutoff at 27 C was not centred.
