@@ -79,16 +79,9 @@ def clock_edges(path, stop):
     path.write_text("\n".join(lines) + "\n")
 
 
-def calibration_deck(header, netlist, vdd, vref, logic_vvp, reltol, clock):
-    codes = " ".join(f"v(code{k})" for k in range(7))
-    # The configuration's own reltol holds unless a check asks for another. With the
-    # clock's edges gone the steps grow to the 5 us limit, and reltol 1e-3 with a
-    # truncation factor of 7 then read the ramp at code 72 off by about 10 mV.
-    tolerance = f".option reltol={reltol}\n" if reltol is not None else ""
-    # start from a supply ramp, so the operating point is the trivial one at 0 V
-    return f"""* filter calibration
-{circuit(header, netlist, vdd, vref, ramp=True)}
-.model cal_sar_logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"]
+def clocked_logic(vdd, logic_vvp, clock):
+    """The co-simulated logic's model, its clock and its reset, for a calibrating deck."""
+    return f""".model cal_sar_logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"]
 
 * Clock the pin through 1 kOhm with 5 ns edges for the first cycles, in which the
 * logic leaves its unknown power-up state, then at the logic's input, rising at
@@ -100,7 +93,31 @@ rclk clk_src clk 1k
 
 * reset released 50 us after the ramp
 vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 5e-9:.6e} {vdd})
-rrst rst_src rst_n 1k
+rrst rst_src rst_n 1k"""
+
+
+def clocked_cells(folder, netlist, stop):
+    """Write the digitally clocked copy of the cells and its clock's edges; return both paths."""
+    # The clock pin's 1,050 edges would each cost about 20 time steps of the whole
+    # circuit while moving no analog node, so after the first cycles the logic takes
+    # its clock from a digital source. The pin's path is simulated in cal_sar_cosim and typ_pin.
+    clocked = (folder / "cells_clocked.spice").resolve()
+    clocked.write_text(digital_clock_netlist(netlist))
+    clock = (folder / "clock.txt").resolve()
+    clock_edges(clock, stop)
+    return clocked, clock
+
+
+def calibration_deck(header, netlist, vdd, vref, logic_vvp, reltol, clock):
+    codes = " ".join(f"v(code{k})" for k in range(7))
+    # The configuration's own reltol holds unless a check asks for another. With the
+    # clock's edges gone the steps grow to the 5 us limit, and reltol 1e-3 with a
+    # truncation factor of 7 then read the ramp at code 72 off by about 10 mV.
+    tolerance = f".option reltol={reltol}\n" if reltol is not None else ""
+    # start from a supply ramp, so the operating point is the trivial one at 0 V
+    return f"""* filter calibration
+{circuit(header, netlist, vdd, vref, ramp=True)}
+{clocked_logic(vdd, logic_vvp, clock)}
 
 * Stop about four clock cycles after done rises: the last decision lands on the
 * same edge as done, so the code is read from the record once it has settled.
@@ -293,13 +310,7 @@ def main():
 
     # calibrate with the logic until the code has landed
     print(f"filter_tb: calibration transient, reltol {reltol if reltol is not None else 'of the configuration'}", flush=True)
-    # The clock pin's 1,050 edges would each cost about 20 time steps of the whole
-    # circuit while moving no analog node, so after the first cycles the logic takes
-    # its clock from a digital source. The pin's path is simulated in cal_sar_cosim and typ.
-    clocked = (folder / "cells_clocked.spice").resolve()
-    clocked.write_text(digital_clock_netlist(netlist))
-    clock = (folder / "clock.txt").resolve()
-    clock_edges(clock, CAL_LIMIT + RESET_RELEASE + 2 * READ_DELAY)
+    clocked, clock = clocked_cells(folder, netlist, CAL_LIMIT + RESET_RELEASE + 2 * READ_DELAY)
     deck = folder / "calibration.sp"
     deck.write_text(calibration_deck(header, clocked, vdd, vref, search_vvp, reltol, clock))
     run(deck, folder / "calibration.log")

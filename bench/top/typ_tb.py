@@ -23,20 +23,9 @@ STOP = 65e-3
 
 def typ_deck(header, netlist, vdd, vref, logic_vvp, clock):
     codes = " ".join(f"v(code{k})" for k in range(7))
-    period = filter_tb.PERIOD
     return f"""* arum_gyre typical transient: supply ramp, calibration, 25 Hz tone
 {filter_tb.circuit(header, netlist, vdd, vref, ramp=True, tone_start=TONE_START)}
-.model cal_sar_logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"]
-
-* clock pin for the first cycles, then the logic's own input, as in the filter bench
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {period / 2 - 5e-9:.6e} {period:.6e} {filter_tb.PIN_CYCLES})
-rclk clk_src clk 1k
-.model bench_clock d_source input_file="{clock}"
-.model clock_merge d_or
-
-* reset released 50 us after the ramp
-vrst rst_src 0 pwl(0 0 {filter_tb.RESET_RELEASE} 0 {filter_tb.RESET_RELEASE + 5e-9:.6e} {vdd})
-rrst rst_src rst_n 1k
+{filter_tb.clocked_logic(vdd, logic_vvp, clock)}
 
 .control
 save v(out_p) v(out_n) v(done) v(xdut.vcore) {codes}
@@ -56,10 +45,7 @@ def main():
 
     # calibrate and pass the tone in one transient
     print("typ_tb: reset, calibration and a 25 Hz tone in one transient", flush=True)
-    clocked = (folder / "cells_clocked.spice").resolve()
-    clocked.write_text(filter_tb.digital_clock_netlist(netlist))
-    clock = (folder / "clock.txt").resolve()
-    filter_tb.clock_edges(clock, STOP)
+    clocked, clock = filter_tb.clocked_cells(folder, netlist, STOP)
     deck = folder / "typ.sp"
     deck.write_text(typ_deck(header, clocked, vdd, vref, logic_vvp, clock))
     filter_tb.run(deck, folder / "typ.log")
