@@ -128,10 +128,9 @@ Verification
 
 You can run the logic benches with ``make -s cal-logic-bench``. ``make cal-logic``
 runs them and then the OpenROAD flow (see Calibration logic flow). The target builds
-both benches from source with Icarus, runs them, and exits non-zero when a result
-line is missing, or when a simulation ends with an error after printing a count of
-zero. A bench that stops on its own failed check prints its count first, and the row
-then judges that count.
+both benches from source with Icarus, runs them, and exits non-zero when a
+simulation ends with an error or a result line is missing. A bench that finds
+failures prints their count and ends normally, and the row judges that count.
 
 ``rtl/cal_sar_tb.sv`` checks the logic against a reference model of the search
 and its timing. A comparator stand-in with true code T returns 1 when the code

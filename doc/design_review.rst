@@ -266,6 +266,6 @@ that is not written yet is named as such, and its item stands in the pending lis
      - The logic bench ended with an error exit when it found failures, so a
        planted logic fault read as a crash, which is no catch.
      - minor
-     - The benches print their counts before they stop, and the recipe fails only
-       on a missing count or an error exit after a count of zero.
+     - The benches print their counts and end normally, with no FATAL line, and the
+       recipe fails on an error exit or a missing count.
      - fault cal_sar_comparator_polarity (logic_bench row)

@@ -21,9 +21,7 @@ $(CAL_RTL_DIR)/%_tb.vvp: rtl/%_tb.sv $(CAL_RTL)
 	@mkdir -p $(@D)
 	$(CAL_IVERILOG) $(CAL_IVFLAGS) -o $@ $(CAL_RTL) $<
 
-# run both benches, then fail on a missing result line
-# A bench stops with an error exit on its own failed check, after printing its count,
-# so an error exit fails here only when the count it printed is zero.
+# run both benches, then fail on an error exit or a missing result line
 cal-logic-bench: SHELL := /bin/bash
 cal-logic-bench: $(CAL_BENCHES:%=$(CAL_RTL_DIR)/%.vvp)
 	@status=0; \
@@ -31,15 +29,10 @@ cal-logic-bench: $(CAL_BENCHES:%=$(CAL_RTL_DIR)/%.vvp)
 	    bench=$${pair%%:*}; figure=$${pair#*:}; \
 	    log=$(CAL_RTL_DIR)/$$bench.log; \
 	    $(CAL_VVP) -n $(CAL_RTL_DIR)/$$bench.vvp 2>&1 | tee $$log; \
-	    exit_code=$${PIPESTATUS[0]}; \
-	    count=$$(sed -n "s/^$$figure = \([0-9][0-9]*\)$$/\1/p" $$log | tail -n 1); \
-	    if [ -z "$$count" ]; then \
-	        echo "$$bench: no $$figure line"; status=1; \
-	    elif [ "$$exit_code" -ne 0 ] && [ "$$count" -eq 0 ]; then \
-	        echo "$$bench: simulation exited with an error after $$figure = 0"; status=1; \
-	    elif [ "$$exit_code" -ne 0 ]; then \
-	        echo "$$bench: stopped on its own check with $$figure = $$count"; \
+	    if [ "$${PIPESTATUS[0]}" -ne 0 ]; then \
+	        echo "$$bench: simulation exited with an error"; status=1; \
 	    fi; \
+	    grep -Eq "^$$figure = [0-9]+$$" $$log || { echo "$$bench: no $$figure line"; status=1; }; \
 	done; \
 	exit $$status
 
