@@ -45,8 +45,8 @@ next thing to cut.
 
 With the doubled unit and vcm_cal the filter bench took 1,250 to 1,370 CPU-seconds a
 run in CI, almost all of it in the calibration. In hand runs of the filter bench's
-calibration deck (tt_27C, schematic with the FDDTA extracted, ngspice alone on an
-otherwise quiet machine), a 3 ms slice took 110 s with
+calibration deck (tt_27C, schematic with the FDDTA extracted, ngspice on one thread
+beside other work on the machine), a 3 ms slice took 110 s with
 4,481 time points, about 23 for each clock edge, because each edge of the pin's 5 ns
 pulse cuts the step to a fraction of a nanosecond and the step can only double from
 there. The same slice with the logic clocked from a digital source took 14 s with 698
