@@ -79,7 +79,7 @@ Three failures were met on the way:
 The three corners (filter bench, signoff sim, schematic with the FDDTA extracted)
 then gave codes 74, 119 and 16 at tt_27C, ss_0C and ff_70C, against 74, 119 and 15
 with the pin's clock at reltol 1e-3 (CI run of c8df241), at 228, 231 and 218
-CPU-seconds a run on an unloaded machine, against about 730 before.
+CPU-seconds a run (signoff sim beside other work on the machine), against about 730 before.
 
 Comparator current
 ------------------
