@@ -185,8 +185,8 @@ that is not written yet is named as such, and its item stands in the pending lis
        from the filter bench's own run, and .ci/run prints its CPU time. The
        calibrations clock the logic from a digital source after the pin's first
        four cycles (integration note), which took a filter bench run from about
-       1,300 to 340 CPU-seconds in CI. The CI run of 4a4027f took 6,313
-       CPU-seconds and 1,043 s of wall time on 8 cores, with the model, the flow
+       1,300 to 340 CPU-seconds in CI. The CI run of a10ff86 took 5,755
+       CPU-seconds and 920 s of wall time on 8 cores, with the model, the flow
        and all four faults.
      - ci: CPU time line of .ci/run
    * - L9

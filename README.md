@@ -22,7 +22,7 @@ every corner. The IP runs from 1.08 to 1.32 V and 0 to 70 C.
 
 ## Results
 
-The figures below are from `.ci/run` in a fresh clone of commit 4a4027f (with the
+The figures below are from `.ci/run` in a fresh clone of commit a10ff86 (with the
 specification's folder beside it), run on 2026-12-23: `signoff run
 signoff/arum_gyre.toml` with every analog block on transistors, the FDDTA taken from
 its extracted layout (capacitance only), the rest schematic and the logic
@@ -30,8 +30,9 @@ co-simulated, and `signoff run signoff/fddta.toml` for the drawn FDDTA. The dyna
 range and the model's cutoff come from the behavioural model; every other figure
 comes from ngspice on transistors. The run ended with `SIGNOFF OPEN` for arum_gyre
 (every locked row met, the project's own trial_cm row missed and listed) and
-`SIGNOFF PASS` for the FDDTA, in 1,043 s of wall time on 8 cores, and .ci/run printed
-6,313 CPU-seconds.
+`SIGNOFF PASS` for the FDDTA, in 920 s of wall time on 8 cores, and .ci/run printed
+5,755 CPU-seconds. An earlier run of 4a4027f gave the same figures in 1,043 s and
+6,313 CPU-seconds. The commits after a10ff86 change only documents.
 
 | Corner | Code found | Rail of the last trial (V) | Rail after done (V) | Cutoff (Hz) | Gain at 25 Hz (dB) | Noise, whole circuit (uVrms) | Noise, ladder alone, schematic / extracted (uVrms) | Filter bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|
