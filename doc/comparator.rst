@@ -18,7 +18,7 @@ then holds through the next low phase of ``clk``.
 
 In calibration the logic raises ``cmp_clk`` at the start of cycle 74, at the same
 edge that opens the chopper, and samples ``cmp`` at the edge that ends cycle 74.
-The decision takes at most 0.18 us at any corner, even at the threshold, so ``cmp``
+The decision takes at most 0.19 us at any corner, even at the threshold, so ``cmp``
 is valid 30 us before it is sampled.
 
 Ports
@@ -47,7 +47,9 @@ Ports
 Sizes
 -----
 
-The comparator holds 30 MOS, two 100 fF MIM capacitors and two wire loads.
+The comparator holds 30 MOS, two 100 fF MIM capacitors and ten wire loads: 5 fF on
+each latch node, 2 fF on each regenerative and buffer node, and 3 fF on the tail and
+the clock inverter's output.
 
 .. list-table::
    :header-rows: 1
@@ -104,25 +106,27 @@ ngspice's time-step control, for the reason given under What misses.
 Measured figures
 ----------------
 
-All figures are from the schematic with the command above.
+All figures are from the schematic with the command above, with the wire loads of
+the regenerative and buffer nodes in place.
 
 ========== ======= ========= ============= ========= ===========
 Corner     Input   Offset    Hysteresis    Delay     Idle
            cm      mV        mV            us        current nA
 ========== ======= ========= ============= ========= ===========
-tt_27C     0.17 V  0.00      0.03          0.121     0.78
-tt_27C     0.34 V  0.00      0.03          0.126     0.78
-ss_0C      0.17 V  0.00      0.03          0.163     0.05
-ss_0C      0.34 V  0.00      0.03          0.177     0.05
-ff_70C     0.17 V  0.00      0.03          0.166     24.5
-ff_70C     0.34 V  0.00      0.03          0.136     24.5
+tt_27C     0.17 V  0.00      0.03          0.123     0.78
+tt_27C     0.34 V  0.00      0.03          0.128     0.78
+ss_0C      0.17 V  0.00      0.03          0.166     0.05
+ss_0C      0.34 V  0.00      0.03          0.181     0.05
+ff_70C     0.17 V  0.00      0.03          0.168     24.5
+ff_70C     0.34 V  0.00      0.03          0.138     24.5
 ========== ======= ========= ============= ========= ===========
 
 The hysteresis of 0.03 mV is below the ramp's step of 0.05 mV between two clocks,
-so no memory of the previous decision shows.
+so no memory of the previous decision shows. In the mismatch samples below it reads
+0.03 or 0.08 mV, that is, one ramp step either way; the bench resolves no finer.
 
 Over 8 mismatch samples at tt_27C the offset has a sigma of 0.55 mV at 0.17 V and
-0.54 mV at 0.34 V (-0.68 to +0.98 mV), and no sample moves by more than 0.05 mV
+0.54 mV at 0.34 V (-0.65 to +0.97 mV), and no sample moves by more than 0.05 mV
 between the two common modes. These come from::
 
    signoff sim signoff/arum_gyre.toml comparator_offset --corner tt_27C --samples 8
@@ -161,6 +165,14 @@ Design failures
    * - The pair's drains dipped to -0.6 V when the tail rose.
      - The inversion charge of the large pair came from the small drain nodes.
      - 100 fF on each drain.
+   * - The offset bench stopped with "Timestep too small ... trouble with node
+       in_p" at ss, 0 C and 1.32 V, at the 0.34 V common mode, 53 ns after the 156th
+       clock edge, while the latch regenerated slowly.
+     - The regenerative nodes, the buffers between them and the latch, the tail and
+       the clock inverter's output had no wire load, only device capacitance.
+     - 2 fF on each regenerative and buffer node and 3 fF on the tail and the clock
+       inverter's output. The crossing runs to the end (328 CPU-s for both common
+       modes), and the delay grows by 2 to 4 ns.
    * - The offset sigma was 1.5 mV over 8 mismatch samples (-3.8 to +1.8 mV).
      - A 0.5/0.13 tail drove the pair in strong inversion, with little gain
        before the latch fired.
@@ -176,6 +188,8 @@ decision, one with the MIM capacitor on the inputs and one with a plain capacito
 decision. The bench therefore sets ``.option trtol=1``, which ran both samples to
 the end. The replica bench keeps the default and has not stopped in any of its
 runs, but a whole-circuit run that stops at ``cap_p`` or ``cap_n`` in cycle 74
-points to the same solver trouble.
+points to the same solver trouble. At ss, 0 C and 1.32 V the bench stopped in the
+same way, with trtol=1, until the comparator's internal nodes got their wire loads
+(see Design failures); it now runs there to the end.
 
 The idle current is 24.5 nA at ff_70C, all of it leakage and tunnelling.

@@ -71,5 +71,16 @@ xmo2 out qb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * wire load
 xwq q vss cparasitic c=5f
 xwqb qb vss cparasitic c=5f
+* short local wires; without them the regenerative and buffer nodes were device
+* capacitance alone, and at ss, 0 C and 1.32 V the solver's step collapsed in a slow
+* regeneration (comparator_offset, 0.34 V common mode)
+xwo1 o1 vss cparasitic c=2f
+xwo2 o2 vss cparasitic c=2f
+xwrn r_n vss cparasitic c=2f
+xwsn s_n vss cparasitic c=2f
+xwr r vss cparasitic c=2f
+xws s vss cparasitic c=2f
+xwt tail vss cparasitic c=3f
+xwc clk_n vss cparasitic c=3f
 
 .ends comparator
