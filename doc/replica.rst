@@ -85,7 +85,8 @@ two integrating phases.
      - 200.0 mV, Thevenin 2.3 MOhm at tt
    * - ``step_a``, ``step_b``, ``step_c``
      - out
-     - 36.9, 28.4 and 20.0 mV, so step_a - step_c = 16.87 mV
+     - 36.9, 28.4 and 20.0 mV, so step_a - step_c = 16.87 mV; step_b Thevenin
+       0.45 MOhm at tt
    * - ``vss``
      - supply
      - ground, also the bulk of every resistor
@@ -126,8 +127,9 @@ refdiv holds 55 rhigh segments.
      - 12 x 875 kOhm, 0.5 um wide
      - rst_hi one third up, exact by equal segments
    * - refdiv step string
-     - 40 MOhm, step section 2 um wide
-     - separate from the reset string, 0.15 % sigma on the step
+     - 10 MOhm, 2 um wide, step section 8 um wide
+     - separate from the reset string; low enough that the far plates' kick from a
+       code step has settled by the end of settle; under 0.1 % sigma on the step
 
 The common-mode inverters run at 1/23 of the input gm at tt, 1/52 at ss_0C and 1/8
 at ff_70C. Their thick-oxide nMOS is weak, so the output common mode stays near
@@ -200,7 +202,8 @@ ff_70C        5     -199.78  5.88    1        0.9599   106.6 0.80   -4.55 %
 ============= ===== ======== ======= ======== ======== ===== ====== =========
 
 The coupling attenuation spreads by +0.4 % and -0.7 % about tt. The replica draws
-6.2 nA from vcore in settle at tt (code 69), and refdiv draws 72 nA from vref.
+6.2 nA from vcore in settle at tt (code 69), and refdiv now draws 118 nA from vref
+(72 nA before the step string was cut to 10 MOhm; see Design failures).
 Over 8 mismatch samples at tt and code 69 the cal error has a sigma of 0.43 % and
 the reset level a sigma of 0.41 mV (``make replica``). A second trial repeats the
 reset to 0.1 mV, and the end to 0.2 mV at tt_27C and 0.8 mV at ff_70C.
@@ -242,6 +245,18 @@ Design failures
        which moved step_b by 20 mV, and the far plates and the held gates carried it
        into vcm.
      - Separate reset and step strings. vcm now moves 0.1 mV over four trials.
+   * - In the whole circuit the gates' common mode fell by up to 4.6 mV within 20 us
+       after the settle phase ended, more after a larger code step (ss_0C, trial 2,
+       64 to 96), so the ramp ran at a Gm up to 6 % low.
+     - The code step moves vcm_cal and the held gates by up to 46 mV at the start of
+       settle. The coupling capacitors carry that onto the far plates, which sit on
+       step_b, a 1.8 MOhm tap of a 40 MOhm string, and step_b was still 3.5 mV high
+       at the end of settle. Once the gates floated, step_b's relaxation took them
+       down with it. Found with replica_ramp and a rail step from code 64 to 96 at
+       the start of settle (a scratch copy of the deck, not kept as a bench).
+     - A step string of 10 MOhm (step_b Thevenin 0.45 MOhm at tt), with the taps kept
+       at the same voltages. In the same scratch run the gates now fall 0.02 mV
+       after settle, against 3.1 mV before.
    * - The small-signal run gave wrong Gm and conductance with mismatch.
      - Floating gates and the integrator's own offset set the operating point.
      - Bias tees in the bench hold the gates at vcm and the output at zero.

@@ -198,3 +198,21 @@ def trial_common_mode_errors(time, settle, compare, gate_cm, vcm, level, before=
         settled = np.interp(following[0] - before, time, vcm)
         errors.append(float(gates - settled))
     return errors
+
+
+def trial_common_mode_drifts(time, settle, gate_cm, level, after=40e-6, before=1e-6):
+    """For each trial, how far the floating gates' common mode moves after settle ends.
+
+    The gates' common mode is taken just before settle falls and again a fixed time
+    later, once the step has reached the gates and the switches' own charge has gone.
+    """
+    time, settle, gate_cm = _record(time, settle, gate_cm)
+    ends = crossings(time, settle, level, rising=False)
+    if not ends:
+        raise MeasureError("settle never falls")
+    drifts = []
+    for end in ends:
+        if end + after > time[-1]:
+            raise MeasureError(f"the record ends within {after:g} s of the settle phase that ends at {end:.6g} s")
+        drifts.append(float(np.interp(end + after, time, gate_cm) - np.interp(end - before, time, gate_cm)))
+    return drifts

@@ -242,6 +242,24 @@ def test_trial_common_mode_errors_of_known_trials():
     assert errors == pytest.approx([-2e-3, 1e-3], abs=1e-6)
 
 
+def test_trial_common_mode_drifts_of_known_trials():
+    # settle ends at 1 and 3 ms; after the first the gates fall 3 mV with a 10 us
+    # time constant, after the second they stay put
+    time = np.linspace(0, 4e-3, 400001)
+    settle = np.where((time < 1e-3) | ((time > 2.5e-3) & (time < 3e-3)), 1.2, 0.0)
+    fall = np.where((time > 1e-3) & (time < 2.5e-3), -3e-3 * (1 - np.exp(-(time - 1e-3) / 10e-6)), 0.0)
+    gate_cm = 0.27 + fall
+    drifts = figures.trial_common_mode_drifts(time, settle, gate_cm, 0.6)
+    assert drifts == pytest.approx([-3e-3 * (1 - np.exp(-4.0)), 0.0], abs=2e-6)
+
+
+def test_trial_common_mode_drifts_need_the_record_after_settle():
+    time = np.linspace(0, 1.02e-3, 1021)
+    settle = np.where(time < 1e-3, 1.2, 0.0)
+    with pytest.raises(figures.MeasureError):
+        figures.trial_common_mode_drifts(time, settle, time * 0 + 0.25, 0.6)
+
+
 def test_trial_common_mode_errors_need_a_compare():
     time = np.linspace(0, 2e-3, 2001)
     settle = np.where(time < 1e-3, 1.2, 0.0)
