@@ -45,3 +45,31 @@ def test_clock_edges_rise_on_whole_periods_after_the_pin_cycles(tmp_path):
     assert rises[1] - rises[0] == pytest.approx(filter_tb.PERIOD)
     assert falls[0] - rises[0] == pytest.approx(filter_tb.PERIOD / 2)
     assert rises[-1] >= 10 * filter_tb.PERIOD
+
+
+def settle_record(path, names):
+    """Write a two-point ascii record with the latch nodes at the metastable point."""
+    lines = ["Title: settle", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names) + 1}", "No. Points: 2", "Variables:", "\t0\ttime\ttime"]
+    lines += [f"\t{k + 1}\tv({name})\tvoltage" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for index, moment in enumerate((0.0, 3e-3)):
+        lines.append(f" {index}\t{moment}")
+        lines += ["\t0.27" if name == "vcm" else "\t0.5" for name in names]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_nodesets_start_the_latch_decided_and_keep_other_nodes(tmp_path):
+    path = tmp_path / "settle.raw"
+    settle_record(path, ["xdut.xcomparator.q", "xdut.xcomparator.qb", "vcm"])
+    lines = filter_tb.nodesets(path, 1.32).splitlines()
+    assert ".nodeset v(xdut.xcomparator.q)=0" in lines
+    assert ".nodeset v(xdut.xcomparator.qb)=1.32" in lines
+    assert ".nodeset v(vcm)=0.27" in lines
+
+
+def test_nodesets_need_the_latch_nodes(tmp_path):
+    path = tmp_path / "settle.raw"
+    settle_record(path, ["vcm"])
+    with pytest.raises(SystemExit):
+        filter_tb.nodesets(path, 1.32)

@@ -155,18 +155,32 @@ write settle.raw
 """
 
 
-def nodesets(path):
-    """Start values for every node from the last point of a settling record."""
+# The comparator's output latch holds the last decision after done. The held circuit
+# never clocks the comparator, and in a noiseless supply ramp its two symmetric
+# halves can stay together at mid-rail (ff_70C did, drawing 38 uA through the latch
+# and the output inverter), so the measurement starts it in the state of out = 0.
+LATCH_STATE = {"xdut.xcomparator.q": 0.0, "xdut.xcomparator.qb": 1.0}
+
+
+def nodesets(path, vdd):
+    """Start values for every node from the last point of a settling record, with the latch decided."""
     plot = raw.read(path)[0]
     lines = []
+    decided = 0
     for name, kind, values in zip(plot.names, plot.types, plot.data):
         if kind != "voltage" or "#" in name:
             continue
         if name.lower().startswith("v(") and name.endswith(")"):
             name = name[2:-1]
-        lines.append(f".nodeset v({name})={values[-1].real:.6g}")
+        level = values[-1].real
+        if name.lower() in LATCH_STATE:
+            level = LATCH_STATE[name.lower()] * vdd
+            decided += 1
+        lines.append(f".nodeset v({name})={level:.6g}")
     if not lines:
         sys.exit(f"filter_tb: no node voltages in {path}")
+    if decided != len(LATCH_STATE):
+        sys.exit(f"filter_tb: the comparator's latch nodes are not in {path}")
     return "\n".join(lines) + "\n"
 
 
@@ -333,7 +347,7 @@ def main():
     deck.write_text(settle_deck(header, held, vdd, vref))
     run(deck, folder / "settle.log")
     start = (folder / "nodeset.spice").resolve()
-    start.write_text(nodesets(folder / "settle.raw"))
+    start.write_text(nodesets(folder / "settle.raw", vdd))
 
     deck = folder / "measurement.sp"
     deck.write_text(measurement_deck(header, held, vdd, vref, start=start))
@@ -372,6 +386,11 @@ def report_calibration(folder, vdd):
                                               record["v(vcm)"].real, vdd / 2)
     if len(errors) != 7:
         sys.exit(f"filter_tb: {len(errors)} trials in the record, expected 7")
+    # how far the floating gates move in the first 40 us of each ramp
+    try:
+        drifts = figures.trial_common_mode_drifts(time, record["v(xdut.settle)"].real, gate_cm, vdd / 2)
+    except figures.MeasureError as error:
+        sys.exit(f"filter_tb: {error}")
     print(f"code = {code}")
     # the rail of the last trial, just before done; the rail after done is the
     # measurement deck's rail_v, since done itself kicks the rail for about 100 us
@@ -379,6 +398,8 @@ def report_calibration(folder, vdd):
     print(f"cal_ms = {(t_done - RESET_RELEASE) * 1e3:.3f}")
     print("trial_cm_errors_mv = " + " ".join(f"{1e3 * error:.3f}" for error in errors))
     print(f"trial_cm_error_mv = {1e3 * max(abs(error) for error in errors):.3f}")
+    print("trial_cm_drifts_mv = " + " ".join(f"{1e3 * drift:.3f}" for drift in drifts))
+    print(f"trial_cm_drift_mv = {1e3 * max(abs(drift) for drift in drifts):.3f}")
     return code
 
 
