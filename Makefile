@@ -34,18 +34,22 @@ ota-sweep:
 	$(PYTHON) bench/ota/ota_sweep_report.py doc/ota_sweep.rst
 
 # block benches at the crossings of the specification's ranges, outside CI
+# one log a bench and crossing, so that make -j runs them side by side; a bench that
+# fails leaves its log for the report, which prints the failure
 CROSSINGS := bench/crossings/crossings.toml
 CROSSING_CORNERS := ss_0C_1v32 ff_70C_1v08 ff_wcs ss_bcs
 CROSSING_BENCHES := ota_sweep ladder_ac vcm_cal_step replica_ramp comparator_offset dac_dc regulator regulator_dc startup
-crossings: all
+CROSSING_LOGS := $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c).$(b).log))
+crossings: $(CROSSING_LOGS)
+	$(PYTHON) bench/crossings/crossings_report.py doc/crossings.rst
+$(CROSSING_LOGS): all
 	@mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        echo "crossings: $$bench at $$corner"; \
-	        signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
-	            > build/crossings/$$corner.$$bench.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
-	    done; \
-	done
+	@corner=$(word 1,$(subst ., ,$(notdir $(basename $@)))); bench=$(word 2,$(subst ., ,$(notdir $(basename $@)))); \
+	    echo "crossings: $$bench at $$corner"; \
+	    rm -rf build/crossings/$$corner/$$bench; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
+	        > $@.part 2>&1 || echo "crossings: $$bench at $$corner failed"; \
+	    mv $@.part $@
 
 # the filter bench's calibration at reltol 1e-5, to compare its code with CI's at 1e-4
 cal-reltol: all
