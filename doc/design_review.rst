@@ -225,11 +225,54 @@ that is not written yet is named as such, and its item stands in the pending lis
      - last_trial_rail_v and rail_v printed by the filter bench
    * - L13
      - The replica gates' common mode falls by up to 4.6 mV within 20 us after
-       each settle phase ends, more after a larger code step (ss_0C, trial 2).
+       each settle phase ends, more after a larger code step (ss_0C, trial 2), so
+       the ramp of that trial ran at a Gm up to 6 % low.
+     - serious
+     - Cause: a code step moves vcm_cal and the held gates by up to 46 mV at the
+       start of settle, the coupling capacitors kick the far plates and so step_b
+       (a 1.8 MOhm tap of a 40 MOhm string), and step_b was still 3.5 mV high at
+       the end of settle; once the gates floated its relaxation took them down.
+       The step string is now 10 MOhm (step_b 0.45 MOhm at tt), with the same
+       tap voltages (see the replica note).
+     - trial_cm_drift_mv, printed by the filter bench (the gates' common mode 40 us
+       after settle ends against its value at the end, worst of the seven trials)
+   * - L14
+     - trial_cm missed at ss_0C: 0.504 mV in trial 2 against 0.5 mV (CI run of
+       a10ff86).
      - minor
-     - None yet; the cause is not found. It is part of the replica's systematic
-       error per corner, which the centring absorbs.
-     - calibration record of the filter bench (gates and vcm saved)
+     - Two causes: the single-finger header of vcm_cal dropped 0.18 mV, and the
+       step string's relaxation (L13) loaded the held gates for the whole settle
+       phase. A fingered header and the 10 MOhm step string; a 48-finger vcm_cal
+       tried on the way was not needed (see the replica common-mode source note).
+     - trial_cm row
+   * - L15
+     - After done the switched-off vcm_cal, handed to vcm, pulled vcm 7.1 mV below
+       vcm_ref's own level at ff_70C, so the ladder ran at another common mode than
+       the one it was calibrated at.
+     - minor
+     - The leakage of the off footer through the nMOS stack reached vcm. An output
+       switch, open after done, now parts the inverter from vcm_cal, and vcm sits
+       0.35 mV below the unloaded level there. A thick-oxide footer, tried first,
+       stopped the whole-circuit calibration at the done edge.
+     - vcm_cal_done bench (the three calibrated rails at each corner)
+   * - L16
+     - The comparator offset bench stopped with 'timestep too small' at ss, 0 C and
+       1.32 V.
+     - minor
+     - The comparator's regenerative and buffer nodes, tail and clock inverter had
+       no wire load; with 2 to 3 fF each the crossing runs to the end.
+     - comparator_offset bench at the crossing (make crossings)
+   * - L17
+     - With the comparator's inner nodes loaded, the filter bench's power at ff_70C
+       read 50 uW: the held circuit never clocks the comparator, and after the
+       noiseless supply ramp its output latch sat at mid-rail (0.50 V on both
+       sides), drawing 38 uA through the latch and the output inverter.
+     - serious (bench)
+     - In the product the latch holds the last trial's decision. The measurement
+       deck now starts the latch in the state out = 0 by its nodesets, and the
+       bench fails if the latch's nodes are missing from the settle record.
+     - tests test_nodesets_start_the_latch_decided_and_keep_other_nodes and
+       test_nodesets_need_the_latch_nodes; power row
    * - M1
      - The first model took every block at vcm and its cutoff was 3.85% off the
        transistors at ss_0C and 2.87% at ff_70C, because the ladder's nodes sit
