@@ -252,7 +252,7 @@ that is not written yet is named as such, and its item stands in the pending lis
      - minor
      - The leakage of the off footer through the nMOS stack reached vcm. An output
        switch, open after done, now parts the inverter from vcm_cal, and vcm sits
-       0.35 mV below the unloaded level there. A thick-oxide footer, tried first,
+       0.33 mV below the unloaded level there. A thick-oxide footer, tried first,
        stopped the whole-circuit calibration at the done edge.
      - vcm_cal_done bench (the three calibrated rails at each corner)
    * - L16

@@ -75,19 +75,19 @@ end of each 1 ms step (static). The figures are from
      - Static at 32 (mV)
    * - tt_27C
      - -0.06
-     - -0.02
-     - -0.06
      - -0.03
+     - -0.06
+     - -0.04
    * - ss_0C
      - -0.03
      - 2.56
      - -0.03
      - -0.61
    * - ff_70C
-     - -0.14
-     - -0.10
-     - -0.14
-     - -0.10
+     - -0.17
+     - -0.16
+     - -0.17
+     - -0.16
 
 The step from 96 down to 32 at ss_0C is slow because the inverter's
 conductance at code 32 is a few per cent of that at code 121. The search never
@@ -116,7 +116,7 @@ corners calibrate to, from ``signoff sim signoff/arum_gyre.toml vcm_cal_done
      - +0.02
    * - ff_70C
      - 0.44
-     - -0.35
+     - -0.33
 
 Design failures
 ---------------
@@ -165,10 +165,18 @@ Design failures
        calibration then stopped with 'timestep too small' at the done edge, at
        tt_27C and ff_70C, which a block bench with the same edge did not show.
      - An output switch between the inverter and ``vcm_cal``, open after done, with
-       the thin-oxide footer: -0.35 mV at ff_70C.
+       the thin-oxide footer: -0.33 mV at ff_70C.
    * - With the output switch open the held circuit's operating point did not
        converge at ss_0C (filter bench, measurement deck).
      - The inverter's own node, which gates 96 long devices, floated on leakage
        alone once the switch opened.
      - An nMOS holds that node at vss after done, which also turns the nMOS stack
        fully off.
+   * - With that pull-down at 0.3/0.13 um the regulator bench stopped with 'timestep
+       too small' at the done edge (tt_27C, code 127), and at the ss_bcs crossing.
+     - Not traced to one device: the fast discharge of the node, which gates 96 long
+       devices, together with the header's edge. With either the pull-down or the
+       32 um header taken out, the run went through.
+     - A pull-down 10 um long, which discharges the node over tens of us. Its
+       leakage in calibration moves the static figure at ff_70C from -0.14 to
+       -0.17 mV.
