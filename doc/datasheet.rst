@@ -108,8 +108,8 @@ because the unit inverters must keep ff_70C at 0.40 V or more (replica error and
 OTA gain), and at that size ss_0C needs 0.685 V for its Gm (rail sweep, schematic).
 
 While the calibration runs, the replica's own common-mode source draws about
-0.2 uA from the core rail. It is switched off when done rises, which kicks the rail
-up by about 30 mV for a moment. The rail is back within 1.3 mV four clock cycles
+0.1 to 0.7 uA from the core rail. It is switched off when done rises, which kicks the
+rail up by about 35 mV for a moment. The rail is back within 1.3 mV four clock cycles
 later and settled within about 150 us (filter bench, calibration record at tt_27C,
 schematic with the FDDTA extracted).
 
@@ -119,9 +119,10 @@ Results
 Every figure below is from a run on transistors with the FDDTA core taken from its
 extracted layout (capacitance only) and the other blocks from their schematics,
 except the dynamic range, which is the model's. The filter rows come from
-``signoff sim signoff/arum_gyre.toml filter --corner CORNER --samples 0`` at commit
-1281a17, the mismatch row from the same bench with 8 samples at tt_27C, and the
-model rows from ``make model`` at commit 955c9ba. The README gives the CI run's
+``signoff sim signoff/arum_gyre.toml filter --corner CORNER --samples 0`` run on the
+tree of commit 2295f79, the mismatch row from the CI run named in the README, and
+the model rows from ``make model`` at commit 955c9ba (the blocks that the model is
+fitted from are unchanged since). The README gives the CI run's
 figures for every row.
 
 .. list-table::
@@ -134,18 +135,18 @@ figures for every row.
      - Limit
    * - Code found
      - 74
-     - 119
+     - 120
      - 16
      -
    * - Core rail after done (V)
      - 0.5736
-     - 0.6798
+     - 0.6821
      - 0.4365
      - 0.40 to 0.70
    * - Cutoff (Hz)
-     - 249.9
-     - 236.6
-     - 245.0
+     - 249.8
+     - 240.9
+     - 244.4
      - 230 to 270
    * - Cutoff, 8 mismatch samples (Hz)
      - 247.5 to 254.7
@@ -154,23 +155,23 @@ figures for every row.
      - 230 to 270
    * - Attenuation at 500 Hz (dB)
      - 29.7
-     - 32.3
+     - 31.5
      - 29.2
      - 25 or more
    * - THD, 20 mV peak at 25 Hz (dB)
      - -56.2
-     - -54.7
-     - -60.3
+     - -54.8
+     - -59.8
      - -40 or less
    * - Gain at 25 Hz (dB)
-     - -6.41
+     - -6.44
      - -5.89
-     - -6.92
+     - -7.68
      - -9 to -3
    * - Input-referred noise, 1 to 250 Hz (uVrms)
-     - 42.7
-     - 39.5
-     - 47.8
+     - 42.8
+     - 38.9
+     - 52.1
      - 60 or less
    * - Calibration time after reset release (ms)
      - 18.0
@@ -178,14 +179,14 @@ figures for every row.
      - 18.0
      - 30 or less
    * - Power after calibration (uW)
-     - 0.590
-     - 0.458
-     - 0.909
+     - 0.646
+     - 0.502
+     - 1.019
      - 1 at tt_27C
    * - Output offset, untrimmed (mV)
-     - 0.0005
-     - 0.0003
-     - 0.0000
+     - 0.0010
+     - -0.0001
+     - 0.0004
      -
    * - Dynamic range, model (dB)
      - 58.5
@@ -195,9 +196,12 @@ figures for every row.
 
 The noise comes from .noise on the held circuit, since ngspice has no periodic noise
 analysis; the clocked parts are idle after done, so the estimate covers the filter in
-use. The cutoff at ss_0C is low because the calibration settles there about 7 mV
+use. The cutoff at ss_0C is low because the calibration settles there about 4.5 mV
 below the rail at which the ladder alone gives 250 Hz (0.6866 V, model bench); the
-replica's large-signal error differs between the corners by that much.
+replica's large-signal error differs between the corners by that much. Power is
+vdd times the current of vdd and vref together. At tt_27C the reference strings on
+vref draw 118 nA of it (0.14 uW). At ff_70C the power is 1.019 uW, where the
+specification sets no limit; its limit of 1 uW is at tt_27C.
 
 Main curves
 -----------
