@@ -149,7 +149,7 @@ figures for every row.
      - 244.4
      - 230 to 270
    * - Cutoff, 8 mismatch samples (Hz)
-     - 247.5 to 254.7
+     - 246.7 to 254.6
      -
      -
      - 230 to 270

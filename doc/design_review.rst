@@ -172,9 +172,9 @@ that is not written yet is named as such, and its item stands in the pending lis
      - The loop bench now loads vcore with the ladder, vcm_ref, vcm_cal and the
        replica, in the states before and after done, with the DAC as a source of
        its output resistance, and starts from nodesets of a settled transient
-       (15 to 26 CPU-seconds a run). The worst margin is 53.1 degrees (ss_0C,
-       code 0, after done), against 56.9 with the stand-in (see the regulator
-       note).
+       (15 to 26 CPU-seconds a run). The worst margin is 51.4 degrees (ss_0C,
+       code 0, after done, CI run of d11dd99), against 56.9 with the stand-in
+       (see the regulator note).
      - regulator_pm row at codes 0 and 127; fault regulator_rc_on_mirror_diode
    * - L8
      - CI took 10,190 CPU-seconds; a 2-core machine would not finish in its
@@ -185,8 +185,8 @@ that is not written yet is named as such, and its item stands in the pending lis
        from the filter bench's own run, and .ci/run prints its CPU time. The
        calibrations clock the logic from a digital source after the pin's first
        four cycles (integration note), which took a filter bench run from about
-       1,300 to 340 CPU-seconds in CI. The CI run of a10ff86 took 5,755
-       CPU-seconds and 920 s of wall time on 8 cores, with the model, the flow
+       1,300 to 340 CPU-seconds in CI. The CI run of d11dd99 took 5,654
+       CPU-seconds and 928 s of wall time on 8 cores, with the model, the flow
        and all four faults.
      - ci: CPU time line of .ci/run
    * - L9

@@ -121,6 +121,13 @@ circuit for 3 ms from a supply ramp, gives every node's last value as a nodeset
 (the operating point then converges in a few seconds) and fails any deck whose
 operating point falls back to a transient one.
 
+The held circuit never clocks the comparator. After a noiseless supply ramp its
+output latch can stay with both sides at mid-rail, which ff_70C did once the
+comparator's inner nodes had their wire loads: the power read 50 uW, 38 uA of it
+through the latch and its output inverter. In the product the latch holds the last
+trial's decision, so the nodesets start it in the state out = 0 (the review
+table's L17).
+
 Bench time-out
 --------------
 

@@ -104,24 +104,26 @@ the runs are ``signoff sim signoff/arum_gyre.toml BENCH --corner CORNER --sample
 Loop gain, from the ``regulator`` bench at each code (``--at code=0`` or
 ``--at code=127``). Each run measures the loop twice, first with vcm_cal powered as
 during the calibration and then after done, and prints both margins, so the row
-holds the worse one to 45 degrees. The CPU time is the user time of the whole
-``signoff sim`` call for one code.
+holds the worse one to 45 degrees. The figures below are from the CI run of d11dd99
+(``signoff run``), after the step string of refdiv was cut to 10 MOhm and vcm_cal
+got its output switch and pull-down; an earlier round of the same runs took 15 to 26
+CPU-seconds each.
 
-======== ==== ================= ================= ================= ============ ========
-Corner   Code Phase margin      UGF               Gain at dc        Gain margin  CPU
-======== ==== ================= ================= ================= ============ ========
-tt_27C   0    77.9 / 66.5 deg   7.09 / 8.20 kHz   43.2 / 45.3 dB    23.3 / 21.3  14.5 s
-tt_27C   127  94.4 / 93.5 deg   4.83 / 5.96 kHz   36.8 / 39.5 dB    36.3 / 32.0  15.3 s
-ss_0C    0    59.9 / 53.1 deg   6.92 / 7.01 kHz   51.9 / 54.3 dB    19.9 / 19.3  25.8 s
-ss_0C    127  96.7 / 95.6 deg   3.65 / 4.58 kHz   40.1 / 42.0 dB    34.9 / 30.5  18.0 s
-ff_70C   0    81.0 / 76.9 deg   7.69 / 9.14 kHz   37.1 / 38.9 dB    28.6 / 25.5  18.9 s
-ff_70C   127  90.7 / 89.1 deg   6.70 / 8.06 kHz   28.4 / 33.1 dB    36.8 / 32.5  18.4 s
-======== ==== ================= ================= ================= ============ ========
+======== ==== ================= ================= ================= ============
+Corner   Code Phase margin      UGF               Gain at dc        Gain margin
+======== ==== ================= ================= ================= ============
+tt_27C   0    78.3 / 65.2 deg   6.68 / 8.10 kHz   43.2 / 45.3 dB    23.7 / 21.9
+tt_27C   127  92.7 / 93.1 deg   4.77 / 5.85 kHz   36.8 / 39.5 dB    36.5 / 32.6
+ss_0C    0    59.9 / 51.4 deg   6.74 / 6.89 kHz   51.9 / 54.3 dB    20.5 / 19.8
+ss_0C    127  94.8 / 95.1 deg   3.57 / 4.49 kHz   40.1 / 42.0 dB    35.1 / 31.1
+ff_70C   0    78.9 / 74.7 deg   7.35 / 9.20 kHz   37.1 / 38.9 dB    28.9 / 26.1
+ff_70C   127  89.0 / 88.5 deg   6.64 / 7.93 kHz   28.4 / 33.1 dB    37.0 / 33.1
+======== ==== ================= ================= ================= ============
 
 The first figure of each pair is with vcm_cal powered, the second after done. The
-worst margin is 53.1 degrees, at ss_0C and code 0 after done. The state after done
-is the weaker one everywhere, because vcm_cal's current, which moves the rail pole
-out, is then gone.
+worst margin is 51.4 degrees, at ss_0C and code 0 after done (53.1 before those
+changes). At code 0 the state after done is the weaker one, because vcm_cal's
+current, which moves the rail pole out, is then gone.
 
 The same deck with the stand-in load (the previous version of the bench, run with
 ngspice on the headers of the runs above) gave these margins:

@@ -22,23 +22,22 @@ every corner. The IP runs from 1.08 to 1.32 V and 0 to 70 C.
 
 ## Results
 
-The figures below are from `.ci/run` in a fresh clone of commit a10ff86 (with the
-specification's folder beside it), run on 2026-12-23: `signoff run
+The figures below are from `.ci/run` in a fresh clone of commit d11dd99 (with the
+specification's folder beside it), run on 2026-12-24: `signoff run
 signoff/arum_gyre.toml` with every analog block on transistors, the FDDTA taken from
 its extracted layout (capacitance only), the rest schematic and the logic
 co-simulated, and `signoff run signoff/fddta.toml` for the drawn FDDTA. The dynamic
 range and the model's cutoff come from the behavioural model; every other figure
-comes from ngspice on transistors. The run ended with `SIGNOFF OPEN` for arum_gyre
-(every locked row met, the project's own trial_cm row missed and listed) and
-`SIGNOFF PASS` for the FDDTA, in 920 s of wall time on 8 cores, and .ci/run printed
-5,755 CPU-seconds. An earlier run of 4a4027f gave the same figures in 1,043 s and
-6,313 CPU-seconds. The commits after a10ff86 change only documents.
+comes from ngspice on transistors. The run ended with `SIGNOFF PASS` for arum_gyre
+(every row met, the project's own rows too) and `SIGNOFF PASS` for the FDDTA, in
+928 s of wall time on 8 cores, and .ci/run printed 5,654 CPU-seconds. The pending
+list was empty. The commits after d11dd99 change only documents.
 
 | Corner | Code found | Rail of the last trial (V) | Rail after done (V) | Cutoff (Hz) | Gain at 25 Hz (dB) | Noise, whole circuit (uVrms) | Noise, ladder alone, schematic / extracted (uVrms) | Filter bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C | 74 | 0.5754 | 0.5736 | 249.9 | -6.41 | 42.7 | 42.79 / 42.78 | 340 |
-| ss_0C | 119 | 0.6794 | 0.6798 | 236.6 | -5.89 | 39.5 | 37.99 / 37.98 | 341 |
-| ff_70C | 16 | 0.4381 | 0.4365 | 245.0 | -6.92 | 47.8 | 51.55 / 51.52 | 334 |
+| tt_27C | 74 | 0.5754 | 0.5736 | 249.8 | -6.44 | 42.8 | 42.79 / 42.78 | 319 |
+| ss_0C | 120 | 0.6840 | 0.6821 | 240.9 | -5.89 | 38.9 | 37.99 / 37.98 | 311 |
+| ff_70C | 16 | 0.4381 | 0.4365 | 244.4 | -7.68 | 52.1 | 51.55 / 51.52 | 304 |
 
 The rail of the last trial is the rail just before done, at the last trial's code,
 which differs from the final code when the last trial clears bit 0 (tt_27C, ff_70C).
@@ -46,56 +45,68 @@ The whole-circuit noise comes from the filter bench's .noise at the code found, 
 the FDDTA extracted; ngspice has no periodic noise analysis, and the clocked parts
 are idle after done. The ladder-alone figures come from the ladder_noise bench with
 its rail trimmed to 250 Hz, extracted in the FDDTA's configuration (CI run) and
-schematic from `signoff sim signoff/fddta.toml ladder_noise --schematic`.
+schematic from `signoff sim signoff/fddta.toml ladder_noise --schematic` (an earlier
+run; the ladder's blocks are unchanged since).
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| main_typ | -6.41 dB, code 74 | -9 to -3 dB | typ bench, tt_27C |
-| main | -6.92 dB worst (ff_70C) | -9 to -3 dB | filter bench, three corners |
-| cutoff | 236.6 Hz lowest (ss_0C), 249.9 Hz highest (tt_27C) | 230 to 270 Hz | filter bench, three corners |
-| cutoff_mismatch | 247.5 to 254.7 Hz over the 8 samples (codes 73 to 75), none stopped | 230 to 270 Hz | filter bench, 8 samples at tt_27C |
+| main_typ | -6.44 dB, code 74 | -9 to -3 dB | typ bench, tt_27C |
+| main | -7.68 dB worst (ff_70C) | -9 to -3 dB | filter bench, three corners |
+| cutoff | 240.9 Hz lowest (ss_0C), 249.8 Hz highest (tt_27C) | 230 to 270 Hz | filter bench, three corners |
+| cutoff_mismatch | 246.7 to 254.6 Hz over the 8 samples (codes 72 to 76), none stopped | 230 to 270 Hz | filter bench, 8 samples at tt_27C |
 | atten500 | 29.2 dB worst (ff_70C) | 25 dB or more | filter bench, three corners |
-| thd | -54.7 dB worst (ss_0C) | -40 dB or less | filter bench, three corners |
-| noise | 47.8 uVrms worst (ff_70C); 51.5 uVrms for the ladder alone | 60 uVrms or less | filter bench; ladder_noise, extracted |
+| thd | -54.8 dB worst (ss_0C) | -40 dB or less | filter bench, three corners |
+| noise | 52.1 uVrms worst (ff_70C); 51.5 uVrms for the ladder alone | 60 uVrms or less | filter bench; ladder_noise, extracted |
 | cal_time | 18.008 ms at every corner | 30 ms or less | filter bench, three corners |
-| power | 0.590 uW | 1 uW or less | filter bench, tt_27C |
+| power | 0.646 uW | 1 uW or less | filter bench, tt_27C |
 | dynamic_range | 58.4 dB worst (ss_0C), model | 46 dB or more | model bench, three corners |
 | model_agreement | 0.055% worst (tt_27C) | 3% or less | model bench, three corners |
-| regulator_pm | 53.1 deg worst (ss_0C, code 0, after done), with the ladder, vcm_ref, vcm_cal and the replica as the load | 45 deg or more | regulator bench, codes 0 and 127 |
-| startup | 0.43 ms worst (ss_0C), 0.10 ms at tt_27C, 0.07 ms at ff_70C | 1 ms or less | startup bench, three corners |
+| regulator_pm | 51.4 deg worst (ss_0C, code 0, after done), with the ladder, vcm_ref, vcm_cal and the replica as the load | 45 deg or more | regulator bench, codes 0 and 127 |
+| startup | 0.38 ms worst (ss_0C), 0.08 ms at tt_27C, 0.07 ms at ff_70C | 1 ms or less | startup bench, three corners |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | cal_logic bench |
 | setup_slow, setup_fast | 999.6 and 999.8 ns (the reset's 1,000 ns bound; the worst clocked path has about 15,000 ns) | 0 ns or more | cal_flow bench, routed layout |
 | hold_slow, hold_fast | 0.278 and 0.117 ns | 0 ns or more | cal_flow bench, routed layout |
 | route_violations | 0 | 0 | cal_flow bench |
-| cutoff_37C (own row) | 264.7 Hz at 37 C with the code found at 27 C | 230 to 270 Hz | filter bench, tt_27C |
-| trial_cm (own row) | 0.504 mV at ss_0C (misses), 0.269 at tt_27C, 0.285 at ff_70C | 0.5 mV or less | filter bench, three corners |
+| cutoff_37C (own row) | 264.6 Hz at 37 C with the code found at 27 C | 230 to 270 Hz | filter bench, tt_27C |
+| trial_cm (own row) | 0.169 mV worst (ff_70C), 0.054 at tt_27C, 0.087 at ss_0C | 0.5 mV or less | filter bench, three corners |
 | FDDTA DRC, LVS | no violation; devices and ports match | clean | fddta configuration |
 
+Two stretch rows, which gate nothing, were printed: noise_stretch (45 uVrms) is
+missed at ff_70C (52.1), and dynamic_range_stretch (52 dB) is met (58.4 worst).
+
 The four planted faults were each caught in the same run: the comparator polarity
-slip in the logic (logic_bench), C3 drawn at C2's size (model_agreement, about 10%),
-the regulator's dominant-pole capacitor returned to the mirror diode
-(regulator_pm) and the FDDTA's input pMOS sources drawn on vss (LVS).
+slip in the logic (logic_bench), C3 drawn at C2's size (model_agreement), the
+regulator's dominant-pole capacitor returned to the mirror diode (regulator_pm) and
+the FDDTA's input pMOS sources drawn on vss (LVS).
 
 The calibration in the filter and typ benches drives the clock pin for its first
 four cycles and then clocks the logic from a digital source, because each edge of
 the pin cost about 20 time steps of the whole circuit (see the integration note).
-The typ bench found the same code and the same gain to 0.0001 dB as the
-pin-clocked transient (`make typ-pin`, 935 CPU-s against 367).
+An earlier comparison found the same code and the same gain to 0.0001 dB as the
+pin-clocked transient (`make typ-pin`, 935 CPU-s against 367); it was not rerun on
+d11dd99.
+
+The filter bench also prints how far the replica's floating gates move in the first
+40 us of each ramp (trial_cm_drift_mv, no row): 0.047 mV at tt_27C, 0.094 at ss_0C
+and 0.496 at ff_70C. The ff_70C figure is trial 1 at code 64, where the gates' own
+tunnelling drift is fastest; the step string's relaxation that once moved them by up
+to 4.6 mV (review table, L13) is gone.
 
 These caveats stand, each written down in the design notes:
 
 - The model's dynamic range comes from its own THD against amplitude and its own
   noise, which agree with the transistor ladder within 0.4 dB and 4%.
-- The replica gates' common mode ends the second trial 0.504 mV off the settled vcm
-  at ss_0C, because vcm_cal's output is still settling then (pending list).
-- The replica gates' common mode falls by up to 4.6 mV within 20 us after each
-  settle phase ends, an effect that grows with the code step and is not explained
-  yet. It is part of the replica's systematic error, which the centring absorbs.
 - Full-scale code steps (64 to 127, 127 to 0) settle to 0.1 LSB in up to 416 us
   with the real load, more than the 305 us settle phase, though the calibration's
-  own steps are 32 codes at most (regulator note).
-- The comparator's offset bench stops with 'timestep too small' at one crossing (ss
-  transistors, 0 C, 1.32 V); see the crossings note and the pending list.
+  own steps are 32 codes at most (regulator note). The trial_cm row covers the
+  calibration's own steps in the whole circuit.
+- The power at ff_70C is 1.019 uW. The specification limits power at typical only
+  (0.646 uW). At ff_70C the replica's reference strings draw 174 nA from vref
+  (replica_ramp bench), 0.23 uW counted at vdd; the rest is not broken down.
+- The passband gain at ff_70C (-7.68 dB) moves by about 0.11 dB for each mV of vcm
+  (filter bench runs with vcm_cal versions that loaded vcm by 7 and 14 mV gave -6.92
+  and -6.20 dB); vcm now sits within 0.35 mV of vcm_ref's own level at every corner
+  (vcm_cal_done bench).
 
 ## Rail window
 
