@@ -177,6 +177,6 @@ Design failures
      - Not traced to one device: the fast discharge of the node, which gates 96 long
        devices, together with the header's edge. With either the pull-down or the
        32 um header taken out, the run went through.
-     - A pull-down 10 um long, which discharges the node over tens of us. Its
+     - A pull-down 10 um long, which discharges the node more slowly. Its
        leakage in calibration moves the static figure at ff_70C from -0.14 to
        -0.17 mV.

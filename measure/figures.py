@@ -178,6 +178,14 @@ def code_after_done(time, done, bits, level, delay):
     return code, rises[0]
 
 
+def _settle_ends(time, settle, level):
+    """The times at which the trials' settle phases end."""
+    ends = crossings(time, settle, level, rising=False)
+    if not ends:
+        raise MeasureError("settle never falls")
+    return ends
+
+
 def trial_common_mode_errors(time, settle, compare, gate_cm, vcm, level, before=1e-6):
     """For each trial, the gates' common mode at the end of settle less the vcm settled at its compare.
 
@@ -185,10 +193,8 @@ def trial_common_mode_errors(time, settle, compare, gate_cm, vcm, level, before=
     compare clock that follows, when the trial's rail has had the whole trial to settle.
     """
     time, settle, compare, gate_cm, vcm = _record(time, settle, compare, gate_cm, vcm)
-    ends = crossings(time, settle, level, rising=False)
+    ends = _settle_ends(time, settle, level)
     compares = crossings(time, compare, level)
-    if not ends:
-        raise MeasureError("settle never falls")
     errors = []
     for end in ends:
         following = [moment for moment in compares if moment > end]
@@ -207,9 +213,7 @@ def trial_common_mode_drifts(time, settle, gate_cm, level, after=40e-6, before=1
     later, once the step has reached the gates and the switches' own charge has gone.
     """
     time, settle, gate_cm = _record(time, settle, gate_cm)
-    ends = crossings(time, settle, level, rising=False)
-    if not ends:
-        raise MeasureError("settle never falls")
+    ends = _settle_ends(time, settle, level)
     drifts = []
     for end in ends:
         if end + after > time[-1]:

@@ -25,9 +25,8 @@ xmo dn done_n vcm_cal vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u p
 * hold the inverter's own node at vss after done
 * otherwise it floats on leakage alone, and the held circuit's operating point did not
 * converge at ss_0C; at vss the nMOS stack is fully off
-* 10 um long, so it takes tens of us to discharge the node's gates; at 0.13 um the
-* fast discharge, with the header's edge, stopped the regulator bench at the done edge
-* ('timestep too small', tt_27C code 127)
+* 10 um long, so it discharges the node's gates slowly; at 0.13 um the regulator bench
+* stopped at the done edge ('timestep too small', tt_27C code 127), cause not traced
 xmz dn done vss vss sg13_lv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * hand the replica's gates to vcm after done, so they never float

@@ -381,16 +381,16 @@ def report_calibration(folder, vdd):
     except figures.MeasureError as error:
         sys.exit(f"filter_tb: {error} within {CAL_LIMIT * 1e3:g} ms of reset release")
     gate_cm = (record["v(xdut.xreplica.in_p)"].real + record["v(xdut.xreplica.in_n)"].real) / 2
-    errors = figures.trial_common_mode_errors(time, record["v(xdut.settle)"].real,
-                                              record["v(xdut.cmp_clk)"].real, gate_cm,
-                                              record["v(vcm)"].real, vdd / 2)
-    if len(errors) != 7:
-        sys.exit(f"filter_tb: {len(errors)} trials in the record, expected 7")
-    # how far the floating gates move in the first 40 us of each ramp
+    settle = record["v(xdut.settle)"].real
     try:
-        drifts = figures.trial_common_mode_drifts(time, record["v(xdut.settle)"].real, gate_cm, vdd / 2)
+        errors = figures.trial_common_mode_errors(time, settle, record["v(xdut.cmp_clk)"].real,
+                                                  gate_cm, record["v(vcm)"].real, vdd / 2)
+        # how far the floating gates move in the first 40 us of each ramp
+        drifts = figures.trial_common_mode_drifts(time, settle, gate_cm, vdd / 2)
     except figures.MeasureError as error:
         sys.exit(f"filter_tb: {error}")
+    if len(errors) != 7:
+        sys.exit(f"filter_tb: {len(errors)} trials in the record, expected 7")
     print(f"code = {code}")
     # the rail of the last trial, just before done; the rail after done is the
     # measurement deck's rail_v, since done itself kicks the rail for about 100 us
