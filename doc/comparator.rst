@@ -106,8 +106,8 @@ ngspice's time-step control, for the reason given under What misses.
 Measured figures
 ----------------
 
-All figures are from the schematic with the command above, with the wire loads of
-the regenerative and buffer nodes in place.
+All figures are from the schematic with the command above, run on the tree of
+commit 74e3448, with the wire loads of the regenerative and buffer nodes in place.
 
 ========== ======= ========= ============= ========= ===========
 Corner     Input   Offset    Hysteresis    Delay     Idle

@@ -128,6 +128,15 @@ through the latch and its output inverter. In the product the latch holds the la
 trial's decision, so the nodesets start it in the state out = 0 (the review
 table's L17).
 
+Upper-case letters in the work path
+-----------------------------------
+
+ngspice lowercases the deck's text, the d_cosim model's path to the logic's vvp file
+among it. A filter bench run from a folder named with a capital letter
+(``/tmp/exA``) printed "Unable to open input file", ran without the logic and ended
+with "done never rises within 30 ms". The bench then fails, as it should, but the
+cause is only in the calibration log. Run the benches from a path in lower case.
+
 Bench time-out
 --------------
 

@@ -202,8 +202,9 @@ ff_70C        5     -199.78  5.88    1        0.9599   106.6 0.80   -4.55 %
 ============= ===== ======== ======= ======== ======== ===== ====== =========
 
 The coupling attenuation spreads by +0.4 % and -0.7 % about tt. The replica draws
-6.2 nA from vcore in settle at tt (code 69), and refdiv now draws 118 nA from vref
-(72 nA before the step string was cut to 10 MOhm; see Design failures).
+6.2 nA from vcore in settle at tt (code 69). refdiv now draws 118 nA from vref at
+tt_27C and 174 nA at ff_70C (replica_ramp, schematic, with the 10 MOhm step string of
+commit 6b59df6), against 72 and 107 nA before (see Design failures).
 Over 8 mismatch samples at tt and code 69 the cal error has a sigma of 0.43 % and
 the reset level a sigma of 0.41 mV (``make replica``). A second trial repeats the
 reset to 0.1 mV, and the end to 0.2 mV at tt_27C and 0.8 mV at ff_70C.

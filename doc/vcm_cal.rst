@@ -63,7 +63,8 @@ The block bench ``vcm_cal_step`` (``bench/vcm_cal/vcm_cal_tb_step.spice``, schem
 steps the rail from code 64 to 96 and then to 32 with the replica held in settle,
 and prints the gates' common mode against ``vcm`` 305 us after each step and at the
 end of each 1 ms step (static). The figures are from
-``signoff sim signoff/arum_gyre.toml vcm_cal_step --corner CORNER``.
+``signoff sim signoff/arum_gyre.toml vcm_cal_step --corner CORNER`` on the tree of
+commit 2295f79 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +101,7 @@ holds the circuit in its state after ``done``, with the replica in settle and it
 gates on ``vcm`` through the handover switch, and prints how far ``vcm`` sits from a
 second, unloaded ``vcm_ref`` on the same rail after 20 ms. At the rails that the
 corners calibrate to, from ``signoff sim signoff/arum_gyre.toml vcm_cal_done
---corner CORNER --samples 0``:
+--corner CORNER --samples 0`` on the tree of commit 2295f79 (schematic):
 
 .. list-table::
    :header-rows: 1

@@ -44,7 +44,7 @@ def summary(bench, corner):
     return "; ".join(results)
 
 
-def main(target):
+def main(target, run):
     rows = []
     for bench in BENCHES:
         for corner in CORNERS:
@@ -67,6 +67,8 @@ def main(target):
         "A failure is listed as the bench reported it, and 'not run' marks a bench that was",
         "left out of the round.",
         "",
+        f"The runs were made on {run}.",
+        "",
         ".. list-table::",
         "   :header-rows: 1",
         "   :widths: 16 14 70",
@@ -82,6 +84,6 @@ def main(target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: crossings_report.py OUTPUT")
-    main(sys.argv[1])
+    if len(sys.argv) != 3:
+        sys.exit("usage: crossings_report.py OUTPUT RUN")
+    main(sys.argv[1], sys.argv[2])
