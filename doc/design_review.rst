@@ -185,9 +185,9 @@ that is not written yet is named as such, and its item stands in the pending lis
        from the filter bench's own run, and .ci/run prints its CPU time. The
        calibrations clock the logic from a digital source after the pin's first
        four cycles (integration note), which took a filter bench run from about
-       1,300 to 340 CPU-seconds in CI. The CI run of d11dd99 took 5,654
-       CPU-seconds and 928 s of wall time on 8 cores, with the model, the flow
-       and all four faults.
+       1,300 to 340 CPU-seconds in CI. The CI run of e4f901d took 4,576
+       CPU-seconds and 764 s of wall time on 8 cores (d11dd99: 5,654 and 928 s),
+       with the model, the flow and all four faults.
      - ci: CPU time line of .ci/run
    * - L9
      - The drift row missed only because the cutoff at 27 C was not centred.

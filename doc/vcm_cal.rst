@@ -175,9 +175,8 @@ Design failures
        fully off.
    * - With that pull-down at 0.3/0.13 um the regulator bench stopped with 'timestep
        too small' at the done edge (tt_27C, code 127), and at the ss_bcs crossing.
-     - Not traced to one device: the fast discharge of the node, which gates 96 long
-       devices, together with the header's edge. With either the pull-down or the
-       32 um header taken out, the run went through.
+     - Not traced to one device. With either the 0.13 um pull-down or the 32 um
+       header taken out, the run went through.
      - A pull-down 10 um long, which discharges the node more slowly. Its
        leakage in calibration moves the static figure at ff_70C from -0.14 to
        -0.17 mV.

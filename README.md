@@ -22,7 +22,7 @@ every corner. The IP runs from 1.08 to 1.32 V and 0 to 70 C.
 
 ## Results
 
-The figures below are from `.ci/run` in a fresh clone of commit d11dd99 (with the
+The figures below are from `.ci/run` in a fresh clone of commit e4f901d (with the
 specification's folder beside it), run on 2026-12-24: `signoff run
 signoff/arum_gyre.toml` with every analog block on transistors, the FDDTA taken from
 its extracted layout (capacitance only), the rest schematic and the logic
@@ -30,14 +30,16 @@ co-simulated, and `signoff run signoff/fddta.toml` for the drawn FDDTA. The dyna
 range and the model's cutoff come from the behavioural model; every other figure
 comes from ngspice on transistors. The run ended with `SIGNOFF PASS` for arum_gyre
 (every row met, the project's own rows too) and `SIGNOFF PASS` for the FDDTA, in
-928 s of wall time on 8 cores, and .ci/run printed 5,654 CPU-seconds. The pending
-list was empty. The commits after d11dd99 change only documents.
+764 s of wall time on 8 cores, and .ci/run printed 4,576 CPU-seconds. The pending
+list was empty. An earlier run of d11dd99 gave the same figures in 928 s and 5,654
+CPU-seconds; the difference in time is not explained. The commits after e4f901d change only
+documents.
 
 | Corner | Code found | Rail of the last trial (V) | Rail after done (V) | Cutoff (Hz) | Gain at 25 Hz (dB) | Noise, whole circuit (uVrms) | Noise, ladder alone, schematic / extracted (uVrms) | Filter bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C | 74 | 0.5754 | 0.5736 | 249.8 | -6.44 | 42.8 | 42.79 / 42.78 | 319 |
-| ss_0C | 120 | 0.6840 | 0.6821 | 240.9 | -5.89 | 38.9 | 37.99 / 37.98 | 311 |
-| ff_70C | 16 | 0.4381 | 0.4365 | 244.4 | -7.68 | 52.1 | 51.55 / 51.52 | 304 |
+| tt_27C | 74 | 0.5754 | 0.5736 | 249.8 | -6.44 | 42.8 | 42.79 / 42.78 | 250 |
+| ss_0C | 120 | 0.6840 | 0.6821 | 240.9 | -5.89 | 38.9 | 37.99 / 37.98 | 258 |
+| ff_70C | 16 | 0.4381 | 0.4365 | 244.4 | -7.68 | 52.1 | 51.55 / 51.52 | 238 |
 
 The rail of the last trial is the rail just before done, at the last trial's code,
 which differs from the final code when the last trial clears bit 0 (tt_27C, ff_70C).
@@ -84,7 +86,7 @@ four cycles and then clocks the logic from a digital source, because each edge o
 the pin cost about 20 time steps of the whole circuit (see the integration note).
 An earlier comparison found the same code and the same gain to 0.0001 dB as the
 pin-clocked transient (`make typ-pin`, 935 CPU-s against 367); it was not rerun on
-d11dd99.
+e4f901d.
 
 The filter bench also prints how far the replica's floating gates move in the first
 40 us of each ramp (trial_cm_drift_mv, no row): 0.047 mV at tt_27C, 0.094 at ss_0C
