@@ -220,3 +220,29 @@ def trial_common_mode_drifts(time, settle, gate_cm, level, after=40e-6, before=1
             raise MeasureError(f"the record ends within {after:g} s of the settle phase that ends at {end:.6g} s")
         drifts.append(float(np.interp(end + after, time, gate_cm) - np.interp(end - before, time, gate_cm)))
     return drifts
+
+
+def compare_common_mode_errors(time, settle, compare, gate_cm, vcm, level, before=1e-6):
+    """For each trial, the gates' common mode less vcm, both just before the trial's compare.
+
+    A trial's compare is the first compare clock after its settle phase ends; the
+    gates have floated through the whole integrating phase by then.
+    """
+    time, settle, compare, gate_cm, vcm = _record(time, settle, compare, gate_cm, vcm)
+    ends = _settle_ends(time, settle, level)
+    compares = crossings(time, compare, level)
+    errors = []
+    for end in ends:
+        following = [moment for moment in compares if moment > end]
+        if not following:
+            raise MeasureError(f"no compare after the settle phase that ends at {end:.6g} s")
+        moment = following[0] - before
+        errors.append(float(np.interp(moment, time, gate_cm) - np.interp(moment, time, vcm)))
+    return errors
+
+
+def drift_temperatures(temperature, kelvin=20.0, low=0.0, high=70.0):
+    """The temperatures kelvin below and above the corner's that lie within low to high."""
+    if not low <= temperature <= high:
+        raise MeasureError(f"{temperature} C lies outside {low} to {high} C")
+    return [t for t in (temperature - kelvin, temperature + kelvin) if low <= t <= high]

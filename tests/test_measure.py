@@ -266,3 +266,42 @@ def test_trial_common_mode_errors_need_a_compare():
     with pytest.raises(figures.MeasureError):
         figures.trial_common_mode_errors(time, settle, np.zeros_like(time), time * 0 + 0.25,
                                          time * 0 + 0.25, 0.6)
+
+
+def test_compare_common_mode_errors_of_known_trials():
+    # settle ends at 1 and 3 ms, compare at 2 and 4 ms; the gates drift from vcm
+    # through each ramp, to 0.4 mV low at the first compare and 0.7 mV high at the second
+    time = np.linspace(0, 5e-3, 50001)
+    settle = np.where((time < 1e-3) | ((time > 2.5e-3) & (time < 3e-3)), 1.2, 0.0)
+    compare = np.where(((time > 2e-3) & (time < 2.1e-3)) | ((time > 4e-3) & (time < 4.1e-3)), 1.2, 0.0)
+    vcm = np.where(time < 2.5e-3, 0.25, 0.30)
+    ramp_one = np.clip((time - 1e-3) / 1e-3, 0, 1) * -0.4e-3
+    ramp_two = np.clip((time - 3e-3) / 1e-3, 0, 1) * 0.7e-3
+    gate_cm = np.where(time < 2.5e-3, 0.25 + ramp_one, 0.30 + ramp_two)
+    errors = figures.compare_common_mode_errors(time, settle, compare, gate_cm, vcm, 0.6)
+    assert errors == pytest.approx([-0.4e-3, 0.7e-3], abs=2e-6)
+
+
+def test_compare_common_mode_errors_need_a_compare():
+    time = np.linspace(0, 2e-3, 2001)
+    settle = np.where(time < 1e-3, 1.2, 0.0)
+    with pytest.raises(figures.MeasureError):
+        figures.compare_common_mode_errors(time, settle, np.zeros_like(time), time * 0 + 0.25,
+                                           time * 0 + 0.25, 0.6)
+
+
+def test_compare_common_mode_errors_fail_on_a_short_column():
+    time = np.linspace(0, 2e-3, 2001)
+    settle = np.where(time < 1e-3, 1.2, 0.0)
+    with pytest.raises(figures.MeasureError):
+        figures.compare_common_mode_errors(time, settle, settle, time[:-1] * 0, time * 0, 0.6)
+
+
+@pytest.mark.parametrize("temperature, expected", [(27, [7, 47]), (0, [20]), (70, [50]), (55, [35])])
+def test_drift_temperatures_stay_within_the_range(temperature, expected):
+    assert figures.drift_temperatures(temperature) == expected
+
+
+def test_drift_temperatures_reject_a_corner_outside_the_range():
+    with pytest.raises(figures.MeasureError):
+        figures.drift_temperatures(85)

@@ -26,6 +26,7 @@ READ_DELAY = 4 * PERIOD
 PIN_CYCLES = 4
 SETTLE_TIME = 3e-3
 WARM_KELVIN = 10.0
+DRIFT_KELVIN = 20.0
 
 
 def environment():
@@ -353,22 +354,37 @@ def main():
     deck.write_text(measurement_deck(header, held, vdd, vref, start=start))
     text = run(deck, folder / "measurement.log")
     converged(text, "measurement")
-    report(folder, text, vdd)
+    corner_cutoff = report(folder, text, vdd)
 
-    # warm the part by 10 K with the code held, for the drift of the cutoff
-    warm = float(os.environ.get("SIGNOFF_TEMP", "nan")) + WARM_KELVIN
-    if not math.isfinite(warm):
+    # move the part off the corner's temperature with the code held
+    corner_temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not math.isfinite(corner_temp):
         sys.exit("filter_tb: SIGNOFF_TEMP is missing")
-    print(f"filter_tb: response at {warm:g} C with code {code}", flush=True)
-    (folder / "warm").mkdir(exist_ok=True)
-    deck = folder / "warm" / "measurement.sp"
-    deck.write_text(measurement_deck(header, held, vdd, vref, warm, start))
-    text = run(deck, folder / "warm" / "measurement.log")
-    converged(text, "warm measurement")
-    ac = raw.read(folder / "warm" / "ac.raw")[0]
+    warm = corner_temp + WARM_KELVIN
     print(f"warm_temp_c = {warm:g}")
-    print(f"cutoff_warm_hz = {figures.cutoff_hz(ac['frequency'].real, ac['vout']):.3f}")
+    print(f"cutoff_warm_hz = {held_cutoff(folder, 'warm', header, held, vdd, vref, warm, start, code):.3f}")
+    try:
+        drift_temps = figures.drift_temperatures(corner_temp, DRIFT_KELVIN)
+    except figures.MeasureError as error:
+        sys.exit(f"filter_tb: {error}")
+    for temperature in drift_temps:
+        cutoff = held_cutoff(folder, f"drift_{temperature:g}C", header, held, vdd, vref, temperature, start, code)
+        print(f"drift_temp_c = {temperature:g}")
+        print(f"cutoff_drift_hz = {cutoff:.3f}")
+        print(f"drift_pct_per_k = {100 * (cutoff / corner_cutoff - 1) / (temperature - corner_temp):.4f}")
     report_cpu()
+
+
+def held_cutoff(folder, name, header, held, vdd, vref, temperature, start, code):
+    """The held circuit's cutoff at another temperature, from its own run folder."""
+    print(f"filter_tb: response at {temperature:g} C with code {code}", flush=True)
+    (folder / name).mkdir(exist_ok=True)
+    deck = folder / name / "measurement.sp"
+    deck.write_text(measurement_deck(header, held, vdd, vref, temperature, start))
+    text = run(deck, folder / name / "measurement.log")
+    converged(text, f"{name} measurement")
+    ac = raw.read(folder / name / "ac.raw")[0]
+    return figures.cutoff_hz(ac["frequency"].real, ac["vout"])
 
 
 def report_calibration(folder, vdd):
@@ -387,9 +403,11 @@ def report_calibration(folder, vdd):
                                                   gate_cm, record["v(vcm)"].real, vdd / 2)
         # how far the floating gates move in the first 40 us of each ramp
         drifts = figures.trial_common_mode_drifts(time, settle, gate_cm, vdd / 2)
+        compares = figures.compare_common_mode_errors(time, settle, record["v(xdut.cmp_clk)"].real,
+                                                      gate_cm, record["v(vcm)"].real, vdd / 2)
     except figures.MeasureError as error:
         sys.exit(f"filter_tb: {error}")
-    if len(errors) != 7:
+    if len(errors) != 7 or len(compares) != 7:
         sys.exit(f"filter_tb: {len(errors)} trials in the record, expected 7")
     print(f"code = {code}")
     # the rail of the last trial, just before done; the rail after done is the
@@ -400,6 +418,9 @@ def report_calibration(folder, vdd):
     print(f"trial_cm_error_mv = {1e3 * max(abs(error) for error in errors):.3f}")
     print("trial_cm_drifts_mv = " + " ".join(f"{1e3 * drift:.3f}" for drift in drifts))
     print(f"trial_cm_drift_mv = {1e3 * max(abs(drift) for drift in drifts):.3f}")
+    # the last two trials decide bits 1 and 0
+    print("compare_cm_errors_mv = " + " ".join(f"{1e3 * error:.3f}" for error in compares))
+    print(f"compare_cm_error_mv = {1e3 * max(abs(error) for error in compares[-2:]):.3f}")
     return code
 
 
@@ -412,7 +433,8 @@ def report(folder, text, vdd):
     frequency = ac["frequency"].real
     response = ac["vout"]
     print(f"gain10_db = {figures.gain_at(frequency, response, 10.0):.4f}")
-    print(f"cutoff_hz = {figures.cutoff_hz(frequency, response):.3f}")
+    cutoff = figures.cutoff_hz(frequency, response)
+    print(f"cutoff_hz = {cutoff:.3f}")
     print(f"atten500_db = {figures.attenuation_db(frequency, response):.3f}")
 
     noise = raw.read(folder / "noise.raw")[0]
@@ -428,6 +450,7 @@ def report(folder, text, vdd):
     last = time >= time[-1] - 1 / TONE_HZ
     current = float(np.trapezoid(supply[last], time[last]) / (time[last][-1] - time[last][0]))
     print(f"power_uw = {vdd * current * 1e6:.4f}")
+    return cutoff
 
 
 def report_cpu():
