@@ -38,7 +38,7 @@ ota-sweep:
 # fails leaves its log for the report, which prints the failure
 CROSSINGS := bench/crossings/crossings.toml
 CROSSING_CORNERS := ss_0C_1v32 ff_70C_1v08 ff_wcs ss_bcs
-CROSSING_BENCHES := ota_sweep ladder_ac vcm_cal_step replica_ramp comparator_offset dac_dc regulator regulator_dc startup
+CROSSING_BENCHES := ota_sweep ladder_ac vcm_cal_step replica_ramp comparator_offset dac_dc gm_ref regulator regulator_dc startup
 CROSSING_LOGS := $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c).$(b).log))
 # the report names the tree the runs were made on
 CROSSING_RUN = the tree of commit $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no),$(comma) with changes not committed)

@@ -8,7 +8,7 @@ xladder in_p in_n out_p out_n vcore vss ladder
 xvcm vcm vcore vss vcm_ref
 
 * calibration replica and comparator
-xrefdiv vref rst_hi step_a step_b step_c vss refdiv
+xrefdiv vref done rst_hi step_a step_b step_c vss refdiv
 xreplica rst_hi step_a step_b step_c vcm_rep settle settle_n straight straight_n cross cross_n
 + cap_p cap_n vcore vss replica
 xcomparator cap_p cap_n cmp_clk cmp vdd vss comparator
@@ -17,9 +17,10 @@ xcomparator cap_p cap_n cmp_clk cmp vdd vss comparator
 xvcmcal vcm vcm_rep done done_n vcore vss vcm_cal
 xdonen done_n done vdd vss sg13g2_inv_1
 
-* core rail
+* core rail, set by the current that the code asks of a unit inverter
 xdac vref code0 code1 code2 code3 code4 code5 code6
-+ code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 vset vss dac
++ code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 vdac vss dac
+xgmref vdac vref vset vdd vss gm_ref
 xregulator vset vref vcore vdd vss regulator
 
 * calibration logic, its pins buffered on vdd
@@ -31,6 +32,7 @@ xlogic clk rst_n cmp code0 code1 code2 code3 code4 code5 code6
 * vcore and vcm run the length of the ladder, about 1 mm each
 xwvcore vcore vss cparasitic c=150f
 xwvcm vcm vss cparasitic c=150f
+xwvdac vdac vss cparasitic c=20f
 xwvset vset vss cparasitic c=20f
 xwcapp cap_p vss cparasitic c=20f
 xwcapn cap_n vss cparasitic c=20f

@@ -1,6 +1,6 @@
 * dac
 
-.subckt dac vref code0 code1 code2 code3 code4 code5 code6 code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 vset vss
+.subckt dac vref code0 code1 code2 code3 code4 code5 code6 code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 vdac vss
 
 * The end sections are built of double units rather than long segments, so that every
 * tap stays the same fraction of vref at every corner. A rhigh value is a sheet part,
@@ -10,11 +10,8 @@
 * mismatch of one unit near 1 %
 * double unit 0.5u x 14.61u: heads and sheet both twice the unit's
 
-* string bottom, 169 1/3 units from vss to t0
-* 4/3 unit: 0.75u wide for 4/3 of the heads. It is 0.18u shorter than an exact 4/3 unit
-* to take back the sheet that the 84 doubles carry above two units (14.61u on the 5 nm
-* grid against 14.609u).
-xrb0 vss sb1 vss rhigh w=0.75u l=15.36u b=0
+* string bottom, 55 units from vss to t0
+xrb0 vss sb1 vss rhigh w=1u l=16u b=0
 xrb1 sb1 sb2 vss rhigh w=0.5u l=14.61u b=0
 xrb2 sb2 sb3 vss rhigh w=0.5u l=14.61u b=0
 xrb3 sb3 sb4 vss rhigh w=0.5u l=14.61u b=0
@@ -41,64 +38,7 @@ xrb23 sb23 sb24 vss rhigh w=0.5u l=14.61u b=0
 xrb24 sb24 sb25 vss rhigh w=0.5u l=14.61u b=0
 xrb25 sb25 sb26 vss rhigh w=0.5u l=14.61u b=0
 xrb26 sb26 sb27 vss rhigh w=0.5u l=14.61u b=0
-xrb27 sb27 sb28 vss rhigh w=0.5u l=14.61u b=0
-xrb28 sb28 sb29 vss rhigh w=0.5u l=14.61u b=0
-xrb29 sb29 sb30 vss rhigh w=0.5u l=14.61u b=0
-xrb30 sb30 sb31 vss rhigh w=0.5u l=14.61u b=0
-xrb31 sb31 sb32 vss rhigh w=0.5u l=14.61u b=0
-xrb32 sb32 sb33 vss rhigh w=0.5u l=14.61u b=0
-xrb33 sb33 sb34 vss rhigh w=0.5u l=14.61u b=0
-xrb34 sb34 sb35 vss rhigh w=0.5u l=14.61u b=0
-xrb35 sb35 sb36 vss rhigh w=0.5u l=14.61u b=0
-xrb36 sb36 sb37 vss rhigh w=0.5u l=14.61u b=0
-xrb37 sb37 sb38 vss rhigh w=0.5u l=14.61u b=0
-xrb38 sb38 sb39 vss rhigh w=0.5u l=14.61u b=0
-xrb39 sb39 sb40 vss rhigh w=0.5u l=14.61u b=0
-xrb40 sb40 sb41 vss rhigh w=0.5u l=14.61u b=0
-xrb41 sb41 sb42 vss rhigh w=0.5u l=14.61u b=0
-xrb42 sb42 sb43 vss rhigh w=0.5u l=14.61u b=0
-xrb43 sb43 sb44 vss rhigh w=0.5u l=14.61u b=0
-xrb44 sb44 sb45 vss rhigh w=0.5u l=14.61u b=0
-xrb45 sb45 sb46 vss rhigh w=0.5u l=14.61u b=0
-xrb46 sb46 sb47 vss rhigh w=0.5u l=14.61u b=0
-xrb47 sb47 sb48 vss rhigh w=0.5u l=14.61u b=0
-xrb48 sb48 sb49 vss rhigh w=0.5u l=14.61u b=0
-xrb49 sb49 sb50 vss rhigh w=0.5u l=14.61u b=0
-xrb50 sb50 sb51 vss rhigh w=0.5u l=14.61u b=0
-xrb51 sb51 sb52 vss rhigh w=0.5u l=14.61u b=0
-xrb52 sb52 sb53 vss rhigh w=0.5u l=14.61u b=0
-xrb53 sb53 sb54 vss rhigh w=0.5u l=14.61u b=0
-xrb54 sb54 sb55 vss rhigh w=0.5u l=14.61u b=0
-xrb55 sb55 sb56 vss rhigh w=0.5u l=14.61u b=0
-xrb56 sb56 sb57 vss rhigh w=0.5u l=14.61u b=0
-xrb57 sb57 sb58 vss rhigh w=0.5u l=14.61u b=0
-xrb58 sb58 sb59 vss rhigh w=0.5u l=14.61u b=0
-xrb59 sb59 sb60 vss rhigh w=0.5u l=14.61u b=0
-xrb60 sb60 sb61 vss rhigh w=0.5u l=14.61u b=0
-xrb61 sb61 sb62 vss rhigh w=0.5u l=14.61u b=0
-xrb62 sb62 sb63 vss rhigh w=0.5u l=14.61u b=0
-xrb63 sb63 sb64 vss rhigh w=0.5u l=14.61u b=0
-xrb64 sb64 sb65 vss rhigh w=0.5u l=14.61u b=0
-xrb65 sb65 sb66 vss rhigh w=0.5u l=14.61u b=0
-xrb66 sb66 sb67 vss rhigh w=0.5u l=14.61u b=0
-xrb67 sb67 sb68 vss rhigh w=0.5u l=14.61u b=0
-xrb68 sb68 sb69 vss rhigh w=0.5u l=14.61u b=0
-xrb69 sb69 sb70 vss rhigh w=0.5u l=14.61u b=0
-xrb70 sb70 sb71 vss rhigh w=0.5u l=14.61u b=0
-xrb71 sb71 sb72 vss rhigh w=0.5u l=14.61u b=0
-xrb72 sb72 sb73 vss rhigh w=0.5u l=14.61u b=0
-xrb73 sb73 sb74 vss rhigh w=0.5u l=14.61u b=0
-xrb74 sb74 sb75 vss rhigh w=0.5u l=14.61u b=0
-xrb75 sb75 sb76 vss rhigh w=0.5u l=14.61u b=0
-xrb76 sb76 sb77 vss rhigh w=0.5u l=14.61u b=0
-xrb77 sb77 sb78 vss rhigh w=0.5u l=14.61u b=0
-xrb78 sb78 sb79 vss rhigh w=0.5u l=14.61u b=0
-xrb79 sb79 sb80 vss rhigh w=0.5u l=14.61u b=0
-xrb80 sb80 sb81 vss rhigh w=0.5u l=14.61u b=0
-xrb81 sb81 sb82 vss rhigh w=0.5u l=14.61u b=0
-xrb82 sb82 sb83 vss rhigh w=0.5u l=14.61u b=0
-xrb83 sb83 sb84 vss rhigh w=0.5u l=14.61u b=0
-xrb84 sb84 t0 vss rhigh w=0.5u l=14.61u b=0
+xrb27 sb27 t0 vss rhigh w=0.5u l=14.61u b=0
 
 * string taps t0 to t127, one unit each
 xrt0 t0 t1 vss rhigh w=1u l=16u b=0
@@ -229,7 +169,7 @@ xrt124 t124 t125 vss rhigh w=1u l=16u b=0
 xrt125 t125 t126 vss rhigh w=1u l=16u b=0
 xrt126 t126 t127 vss rhigh w=1u l=16u b=0
 
-* string top, 211 2/3 units from t127 to vref
+* string top, 326 units from t127 to vref
 xrs1 t127 st1 vss rhigh w=0.5u l=14.61u b=0
 xrs2 st1 st2 vss rhigh w=0.5u l=14.61u b=0
 xrs3 st2 st3 vss rhigh w=0.5u l=14.61u b=0
@@ -335,14 +275,70 @@ xrs102 st101 st102 vss rhigh w=0.5u l=14.61u b=0
 xrs103 st102 st103 vss rhigh w=0.5u l=14.61u b=0
 xrs104 st103 st104 vss rhigh w=0.5u l=14.61u b=0
 xrs105 st104 st105 vss rhigh w=0.5u l=14.61u b=0
-* 5/3 unit: 0.6u wide, and 0.17u short for the 105 doubles as at the bottom
-xrs106 st105 vref vss rhigh w=0.6u l=14.905u b=0
+xrs106 st105 st106 vss rhigh w=0.5u l=14.61u b=0
+xrs107 st106 st107 vss rhigh w=0.5u l=14.61u b=0
+xrs108 st107 st108 vss rhigh w=0.5u l=14.61u b=0
+xrs109 st108 st109 vss rhigh w=0.5u l=14.61u b=0
+xrs110 st109 st110 vss rhigh w=0.5u l=14.61u b=0
+xrs111 st110 st111 vss rhigh w=0.5u l=14.61u b=0
+xrs112 st111 st112 vss rhigh w=0.5u l=14.61u b=0
+xrs113 st112 st113 vss rhigh w=0.5u l=14.61u b=0
+xrs114 st113 st114 vss rhigh w=0.5u l=14.61u b=0
+xrs115 st114 st115 vss rhigh w=0.5u l=14.61u b=0
+xrs116 st115 st116 vss rhigh w=0.5u l=14.61u b=0
+xrs117 st116 st117 vss rhigh w=0.5u l=14.61u b=0
+xrs118 st117 st118 vss rhigh w=0.5u l=14.61u b=0
+xrs119 st118 st119 vss rhigh w=0.5u l=14.61u b=0
+xrs120 st119 st120 vss rhigh w=0.5u l=14.61u b=0
+xrs121 st120 st121 vss rhigh w=0.5u l=14.61u b=0
+xrs122 st121 st122 vss rhigh w=0.5u l=14.61u b=0
+xrs123 st122 st123 vss rhigh w=0.5u l=14.61u b=0
+xrs124 st123 st124 vss rhigh w=0.5u l=14.61u b=0
+xrs125 st124 st125 vss rhigh w=0.5u l=14.61u b=0
+xrs126 st125 st126 vss rhigh w=0.5u l=14.61u b=0
+xrs127 st126 st127 vss rhigh w=0.5u l=14.61u b=0
+xrs128 st127 st128 vss rhigh w=0.5u l=14.61u b=0
+xrs129 st128 st129 vss rhigh w=0.5u l=14.61u b=0
+xrs130 st129 st130 vss rhigh w=0.5u l=14.61u b=0
+xrs131 st130 st131 vss rhigh w=0.5u l=14.61u b=0
+xrs132 st131 st132 vss rhigh w=0.5u l=14.61u b=0
+xrs133 st132 st133 vss rhigh w=0.5u l=14.61u b=0
+xrs134 st133 st134 vss rhigh w=0.5u l=14.61u b=0
+xrs135 st134 st135 vss rhigh w=0.5u l=14.61u b=0
+xrs136 st135 st136 vss rhigh w=0.5u l=14.61u b=0
+xrs137 st136 st137 vss rhigh w=0.5u l=14.61u b=0
+xrs138 st137 st138 vss rhigh w=0.5u l=14.61u b=0
+xrs139 st138 st139 vss rhigh w=0.5u l=14.61u b=0
+xrs140 st139 st140 vss rhigh w=0.5u l=14.61u b=0
+xrs141 st140 st141 vss rhigh w=0.5u l=14.61u b=0
+xrs142 st141 st142 vss rhigh w=0.5u l=14.61u b=0
+xrs143 st142 st143 vss rhigh w=0.5u l=14.61u b=0
+xrs144 st143 st144 vss rhigh w=0.5u l=14.61u b=0
+xrs145 st144 st145 vss rhigh w=0.5u l=14.61u b=0
+xrs146 st145 st146 vss rhigh w=0.5u l=14.61u b=0
+xrs147 st146 st147 vss rhigh w=0.5u l=14.61u b=0
+xrs148 st147 st148 vss rhigh w=0.5u l=14.61u b=0
+xrs149 st148 st149 vss rhigh w=0.5u l=14.61u b=0
+xrs150 st149 st150 vss rhigh w=0.5u l=14.61u b=0
+xrs151 st150 st151 vss rhigh w=0.5u l=14.61u b=0
+xrs152 st151 st152 vss rhigh w=0.5u l=14.61u b=0
+xrs153 st152 st153 vss rhigh w=0.5u l=14.61u b=0
+xrs154 st153 st154 vss rhigh w=0.5u l=14.61u b=0
+xrs155 st154 st155 vss rhigh w=0.5u l=14.61u b=0
+xrs156 st155 st156 vss rhigh w=0.5u l=14.61u b=0
+xrs157 st156 st157 vss rhigh w=0.5u l=14.61u b=0
+xrs158 st157 st158 vss rhigh w=0.5u l=14.61u b=0
+xrs159 st158 st159 vss rhigh w=0.5u l=14.61u b=0
+xrs160 st159 st160 vss rhigh w=0.5u l=14.61u b=0
+xrs161 st160 st161 vss rhigh w=0.5u l=14.61u b=0
+xrs162 st161 st162 vss rhigh w=0.5u l=14.61u b=0
+xrs163 st162 vref vss rhigh w=0.5u l=14.61u b=0
 
 * Binary tree, code bit k selects at level k. The switches are thick-oxide nMOS,
 * because thin-oxide ones leak about 50 pA each through the gate at 1.2 V, which
 * lifted the string by 9 mV.
-* 0.5u x 0.45u, the shortest thick-oxide gate: 1.1 MOhm on at ss_0C with 0.35 V at
-* the source, and only the gate of the regulator's input to charge
+* 0.5u x 0.45u, the shortest thick-oxide gate: the taps sit 65 to 215 mV above vss,
+* and only the gate of gm_ref's input to charge
 
 * tree level 0, 128 switches on code0
 xm0_0 n1_0 code_n0 t0 vss sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
@@ -609,8 +605,8 @@ xm5_2 n6_1 code_n5 n5_2 vss sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.9
 xm5_3 n6_1 code5 n5_3 vss sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 * tree level 6, 2 switches on code6
-xm6_0 vset code_n6 n6_0 vss sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xm6_1 vset code6 n6_1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xm6_0 vdac code_n6 n6_0 vss sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xm6_1 vdac code6 n6_1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 * tree start values
 * The nodesets are for the simulator. ngspice orders its matrix at the zero start of
@@ -619,22 +615,22 @@ xm6_1 vset code6 n6_1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u
 * tree nodes to the end, and its fill-in took a third of the CPU time at ss_0C. The
 * nodesets hold the tree nodes through those first iterations and do not move the
 * solution.
-.nodeset v(n1_0)=0.275 v(n1_1)=0.275 v(n1_2)=0.275 v(n1_3)=0.275 v(n1_4)=0.275 v(n1_5)=0.275 v(n1_6)=0.275 v(n1_7)=0.275
-+ v(n1_8)=0.275 v(n1_9)=0.275 v(n1_10)=0.275 v(n1_11)=0.275 v(n1_12)=0.275 v(n1_13)=0.275 v(n1_14)=0.275 v(n1_15)=0.275
-+ v(n1_16)=0.275 v(n1_17)=0.275 v(n1_18)=0.275 v(n1_19)=0.275 v(n1_20)=0.275 v(n1_21)=0.275 v(n1_22)=0.275 v(n1_23)=0.275
-+ v(n1_24)=0.275 v(n1_25)=0.275 v(n1_26)=0.275 v(n1_27)=0.275 v(n1_28)=0.275 v(n1_29)=0.275 v(n1_30)=0.275 v(n1_31)=0.275
-+ v(n1_32)=0.275 v(n1_33)=0.275 v(n1_34)=0.275 v(n1_35)=0.275 v(n1_36)=0.275 v(n1_37)=0.275 v(n1_38)=0.275 v(n1_39)=0.275
-+ v(n1_40)=0.275 v(n1_41)=0.275 v(n1_42)=0.275 v(n1_43)=0.275 v(n1_44)=0.275 v(n1_45)=0.275 v(n1_46)=0.275 v(n1_47)=0.275
-+ v(n1_48)=0.275 v(n1_49)=0.275 v(n1_50)=0.275 v(n1_51)=0.275 v(n1_52)=0.275 v(n1_53)=0.275 v(n1_54)=0.275 v(n1_55)=0.275
-+ v(n1_56)=0.275 v(n1_57)=0.275 v(n1_58)=0.275 v(n1_59)=0.275 v(n1_60)=0.275 v(n1_61)=0.275 v(n1_62)=0.275 v(n1_63)=0.275
-+ v(n2_0)=0.275 v(n2_1)=0.275 v(n2_2)=0.275 v(n2_3)=0.275 v(n2_4)=0.275 v(n2_5)=0.275 v(n2_6)=0.275 v(n2_7)=0.275
-+ v(n2_8)=0.275 v(n2_9)=0.275 v(n2_10)=0.275 v(n2_11)=0.275 v(n2_12)=0.275 v(n2_13)=0.275 v(n2_14)=0.275 v(n2_15)=0.275
-+ v(n2_16)=0.275 v(n2_17)=0.275 v(n2_18)=0.275 v(n2_19)=0.275 v(n2_20)=0.275 v(n2_21)=0.275 v(n2_22)=0.275 v(n2_23)=0.275
-+ v(n2_24)=0.275 v(n2_25)=0.275 v(n2_26)=0.275 v(n2_27)=0.275 v(n2_28)=0.275 v(n2_29)=0.275 v(n2_30)=0.275 v(n2_31)=0.275
-+ v(n3_0)=0.275 v(n3_1)=0.275 v(n3_2)=0.275 v(n3_3)=0.275 v(n3_4)=0.275 v(n3_5)=0.275 v(n3_6)=0.275 v(n3_7)=0.275
-+ v(n3_8)=0.275 v(n3_9)=0.275 v(n3_10)=0.275 v(n3_11)=0.275 v(n3_12)=0.275 v(n3_13)=0.275 v(n3_14)=0.275 v(n3_15)=0.275
-+ v(n4_0)=0.275 v(n4_1)=0.275 v(n4_2)=0.275 v(n4_3)=0.275 v(n4_4)=0.275 v(n4_5)=0.275 v(n4_6)=0.275 v(n4_7)=0.275
-+ v(n5_0)=0.275 v(n5_1)=0.275 v(n5_2)=0.275 v(n5_3)=0.275
-+ v(n6_0)=0.275 v(n6_1)=0.275
+.nodeset v(n1_0)=0.14 v(n1_1)=0.14 v(n1_2)=0.14 v(n1_3)=0.14 v(n1_4)=0.14 v(n1_5)=0.14 v(n1_6)=0.14 v(n1_7)=0.14
++ v(n1_8)=0.14 v(n1_9)=0.14 v(n1_10)=0.14 v(n1_11)=0.14 v(n1_12)=0.14 v(n1_13)=0.14 v(n1_14)=0.14 v(n1_15)=0.14
++ v(n1_16)=0.14 v(n1_17)=0.14 v(n1_18)=0.14 v(n1_19)=0.14 v(n1_20)=0.14 v(n1_21)=0.14 v(n1_22)=0.14 v(n1_23)=0.14
++ v(n1_24)=0.14 v(n1_25)=0.14 v(n1_26)=0.14 v(n1_27)=0.14 v(n1_28)=0.14 v(n1_29)=0.14 v(n1_30)=0.14 v(n1_31)=0.14
++ v(n1_32)=0.14 v(n1_33)=0.14 v(n1_34)=0.14 v(n1_35)=0.14 v(n1_36)=0.14 v(n1_37)=0.14 v(n1_38)=0.14 v(n1_39)=0.14
++ v(n1_40)=0.14 v(n1_41)=0.14 v(n1_42)=0.14 v(n1_43)=0.14 v(n1_44)=0.14 v(n1_45)=0.14 v(n1_46)=0.14 v(n1_47)=0.14
++ v(n1_48)=0.14 v(n1_49)=0.14 v(n1_50)=0.14 v(n1_51)=0.14 v(n1_52)=0.14 v(n1_53)=0.14 v(n1_54)=0.14 v(n1_55)=0.14
++ v(n1_56)=0.14 v(n1_57)=0.14 v(n1_58)=0.14 v(n1_59)=0.14 v(n1_60)=0.14 v(n1_61)=0.14 v(n1_62)=0.14 v(n1_63)=0.14
++ v(n2_0)=0.14 v(n2_1)=0.14 v(n2_2)=0.14 v(n2_3)=0.14 v(n2_4)=0.14 v(n2_5)=0.14 v(n2_6)=0.14 v(n2_7)=0.14
++ v(n2_8)=0.14 v(n2_9)=0.14 v(n2_10)=0.14 v(n2_11)=0.14 v(n2_12)=0.14 v(n2_13)=0.14 v(n2_14)=0.14 v(n2_15)=0.14
++ v(n2_16)=0.14 v(n2_17)=0.14 v(n2_18)=0.14 v(n2_19)=0.14 v(n2_20)=0.14 v(n2_21)=0.14 v(n2_22)=0.14 v(n2_23)=0.14
++ v(n2_24)=0.14 v(n2_25)=0.14 v(n2_26)=0.14 v(n2_27)=0.14 v(n2_28)=0.14 v(n2_29)=0.14 v(n2_30)=0.14 v(n2_31)=0.14
++ v(n3_0)=0.14 v(n3_1)=0.14 v(n3_2)=0.14 v(n3_3)=0.14 v(n3_4)=0.14 v(n3_5)=0.14 v(n3_6)=0.14 v(n3_7)=0.14
++ v(n3_8)=0.14 v(n3_9)=0.14 v(n3_10)=0.14 v(n3_11)=0.14 v(n3_12)=0.14 v(n3_13)=0.14 v(n3_14)=0.14 v(n3_15)=0.14
++ v(n4_0)=0.14 v(n4_1)=0.14 v(n4_2)=0.14 v(n4_3)=0.14 v(n4_4)=0.14 v(n4_5)=0.14 v(n4_6)=0.14 v(n4_7)=0.14
++ v(n5_0)=0.14 v(n5_1)=0.14 v(n5_2)=0.14 v(n5_3)=0.14
++ v(n6_0)=0.14 v(n6_1)=0.14
 
 .ends dac

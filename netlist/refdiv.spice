@@ -1,8 +1,13 @@
 * refdiv
 
-.subckt refdiv vref rst_hi step_a step_b step_c vss
+.subckt refdiv vref done rst_hi step_a step_b step_c vss
 
-* two strings from vref, 118 nA at tt and 174 nA at ff_70C (bcs, 70 C)
+* power switch, open after done
+* One switch feeds both strings, so its drop scales every tap alike and the step
+* keeps its ratio to the reset. 10u x 0.13u with the bulk on vref: about 0.1 mV at ss_0C.
+xmsw top done vref vref sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* two strings from the switch, 118 nA at tt and 174 nA at ff_70C (bcs, 70 C)
 * the reset draws about 2 pC from rst_hi at the start of each settle; on a shared string
 * that pulse moved the step taps by 20 mV, and through the coupling capacitors and the
 * held gates it moved vcm, which the 8 MOhm vcm_ref restores only slowly
@@ -20,7 +25,7 @@ xra8 b4 b3 vss rhigh w=0.5u l=270.1u b=0
 xra9 b5 b4 vss rhigh w=0.5u l=270.1u b=0
 xra10 b6 b5 vss rhigh w=0.5u l=270.1u b=0
 xra11 b7 b6 vss rhigh w=0.5u l=270.1u b=0
-xra12 vref b7 vss rhigh w=0.5u l=270.1u b=0
+xra12 top b7 vss rhigh w=0.5u l=270.1u b=0
 
 * step string, 10 MOhm
 * A code step moves vcm_cal, and with it the held gates, by up to 46 mV at the start of
@@ -78,6 +83,6 @@ xrt36 c36 c35 vss rhigh w=2u l=331.1u b=0
 xrt37 c37 c36 vss rhigh w=2u l=331.1u b=0
 xrt38 c38 c37 vss rhigh w=2u l=331.1u b=0
 xrt39 c39 c38 vss rhigh w=2u l=331.1u b=0
-xrt40 vref c39 vss rhigh w=2u l=331.1u b=0
+xrt40 top c39 vss rhigh w=2u l=331.1u b=0
 
 .ends refdiv

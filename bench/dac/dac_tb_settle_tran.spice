@@ -1,4 +1,4 @@
-* dac settling after code steps
+* dac and gm_ref settling after code steps
 * bench supplies
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
@@ -28,42 +28,35 @@ rn5 cinlown code_n5 2k
 rc6 cinhigh code6 2k
 rn6 cinhighn code_n6 2k
 
-* dac loaded by the regulator input, the regulator by the core
-xdac vref code0 code1 code2 code3 code4 code5 code6 code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 vset 0 dac
-xreg vset vref vcore vdd 0 regulator
+* dac loaded by gm_ref, gm_ref by the regulator's input gate
+xdac vref code0 code1 code2 code3 code4 code5 code6 code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 vdac 0 dac
+xgmref vdac vref vset vdd 0 gm_ref
+xwvdac vdac 0 cparasitic c=20f
+xmload vload vset vload vdd sg13_lv_pmos w=4u l=10u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+iload vdd vload 2n
 xwvset vset 0 cparasitic c=20f
-xwvcore vcore 0 cparasitic c=150f
-xload1 loada1 loadb1 loadb1 loada1 vcore 0 ota
-xload2 loada2 loadb2 loadb2 loada2 vcore 0 ota
-xload3 loada3 loadb3 loadb3 loada3 vcore 0 ota
-xload4 loada4 loadb4 loadb4 loada4 vcore 0 ota
-xload5 loada5 loadb5 loadb5 loada5 vcore 0 ota
-xload6 loada6 loadb6 loadb6 loada6 vcore 0 ota
-xload7 loada7 loadb7 loadb7 loada7 vcore 0 ota
-xload8 loada8 loadb8 loadb8 loada8 vcore 0 ota
-xload9 loada9 loadb9 loadb9 loada9 vcore 0 ota
-xload10 loada10 loadb10 loadb10 loada10 vcore 0 ota
-xload11 loada11 loadb11 loadb11 loada11 vcore 0 ota
-xload12 loada12 loadb12 loadb12 loada12 vcore 0 ota
-xload13 loada13 loadb13 loadb13 loada13 vcore 0 ota
-.nodeset v(vcore)=0.4 v(xreg.tap)=0.2 v(vset)=0.2
 
 .control
 tran 1u 2m 0 1u
 
-* code values at the end of each step
+* levels at the end of each step
+meas tran vdac_code127 find v(vdac) at=0.499m
+meas tran vdac_code0 find v(vdac) at=0.899m
+meas tran vdac_code64 find v(vdac) at=1.299m
+meas tran vdac_code63 find v(vdac) at=1.699m
+meas tran vdac_code64_again find v(vdac) at=1.999m
 meas tran vset_code127 find v(vset) at=0.499m
 meas tran vset_code0 find v(vset) at=0.899m
 meas tran vset_code64 find v(vset) at=1.299m
 meas tran vset_code63 find v(vset) at=1.699m
 meas tran vset_code64_again find v(vset) at=1.999m
 
-* settling: the last time vset is 0.1 LSB (0.1181 mV) off the value at the step's end
-let error_up = abs(v(vset) - vset_code127)
-let error_down = abs(v(vset) - vset_code0)
-let error_mid = abs(v(vset) - vset_code64)
-let error_carry_down = abs(v(vset) - vset_code63)
-let error_carry_up = abs(v(vset) - vset_code64_again)
+* settling of vdac: the last time it is 0.1 LSB (0.1181 mV) off the step's end value
+let error_up = abs(v(vdac) - vdac_code127)
+let error_down = abs(v(vdac) - vdac_code0)
+let error_mid = abs(v(vdac) - vdac_code64)
+let error_carry_down = abs(v(vdac) - vdac_code63)
+let error_carry_up = abs(v(vdac) - vdac_code64_again)
 meas tran t_up when error_up=0.1181m fall=last from=0.1m to=0.499m
 meas tran t_down when error_down=0.1181m fall=last from=0.5m to=0.899m
 meas tran t_mid when error_mid=0.1181m fall=last from=0.9m to=1.299m
@@ -75,6 +68,22 @@ let settle_mid_us = (t_mid - 0.9m)*1e6
 let settle_carry_down_us = (t_carry_down - 1.3m)*1e6
 let settle_carry_up_us = (t_carry_up - 1.7m)*1e6
 print settle_up_us settle_down_us settle_mid_us settle_carry_down_us settle_carry_up_us
+
+* settling of vset, to 0.1 of its own step between codes 63 and 64
+let vset_lsb = abs(vset_code64_again - vset_code63)
+let vset_tolerance = 0.1*vset_lsb
+let vset_lsb_mv = vset_lsb*1000
+print vset_lsb_mv
+let verror_up = abs(v(vset) - vset_code127)
+let verror_down = abs(v(vset) - vset_code0)
+let verror_mid = abs(v(vset) - vset_code64)
+meas tran tv_up when verror_up=$&vset_tolerance fall=last from=0.1m to=0.499m
+meas tran tv_down when verror_down=$&vset_tolerance fall=last from=0.5m to=0.899m
+meas tran tv_mid when verror_mid=$&vset_tolerance fall=last from=0.9m to=1.299m
+let vset_settle_up_us = (tv_up - 0.1m)*1e6
+let vset_settle_down_us = (tv_down - 0.5m)*1e6
+let vset_settle_mid_us = (tv_mid - 0.9m)*1e6
+print vset_settle_up_us vset_settle_down_us vset_settle_mid_us
 
 * CPU time of this ngspice process
 shell sh $ROOT/bench/cal_sar/cpu_time.sh $$

@@ -1,4 +1,4 @@
-* regulator dc levels at codes 0, 64 and 127 with the core load
+* regulator dc levels at codes 0, 64 and 127 with the core load, fed from the dac and gm_ref
 .include netlist/ladder.spice
 
 * core load as at the top level
@@ -7,7 +7,7 @@
 .subckt core_load vcore done_in vref vdd vss
 xladder in_p in_n out_p out_n vcore vss ladder
 xvcm vcm vcore vss vcm_ref
-xrefdiv vref rst_hi step_a step_b step_c vss refdiv
+xrefdiv vref done rst_hi step_a step_b step_c vss refdiv
 xreplica rst_hi step_a step_b step_c vcm_rep settle settle_n straight straight_n cross cross_n
 + cap_p cap_n vcore vss replica
 xvcmcal vcm vcm_rep done done_n vcore vss vcm_cal
@@ -86,68 +86,85 @@ vn6 cinn6 0 pwl(0 0 100u {vdd*1} 1m {vdd*1} 1.00001m {vdd*0} 2m {vdd*0} 2.00001m
 rc6 cin6 code6 2k
 rn6 cinn6 code_n6 2k
 
-* dac, regulator and core, with meters on the regulator's supply and output
-xdac vref code0 code1 code2 code3 code4 code5 code6 code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 vset 0 dac
+* dac, gm_ref, regulator and core, with meters on the regulator's supply and output
+xdac vref code0 code1 code2 code3 code4 code5 code6 code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 vdac 0 dac
+xgmref vdac vref vset vdd 0 gm_ref
 vmreg vdd vddreg 0
 xreg vset vref vcore vddreg 0 regulator
 vmload vcore vload 0
+xwvdac vdac 0 cparasitic c=20f
 xwvset vset 0 cparasitic c=20f
 xwvcore vcore 0 cparasitic c=150f
 xload vload done_in vref vdd 0 core_load
 
-* ends of the range on a second copy, 0.2 V until 1.5 ms, then 0.75 V, through
-* about the dac's source resistance
-vedgeset edgeset 0 pwl(0 0.1 1.5m 0.1 1.50001m 0.375)
-redgeset edgeset vsetedge 3meg
+* ends of the range on a second copy, vset 0.18 V until 1.5 ms, then 0.36 V, through
+* about gm_ref's output resistance; gm_ref gives 0.22 to 0.34 V over the corners
+vedgeset edgeset 0 pwl(0 0.18 1.5m 0.18 1.50001m 0.36)
+redgeset edgeset vsetedge 20meg
 xregedge vsetedge vref vedge vdd 0 regulator
 xwvedge vedge 0 cparasitic c=150f
 xedgeload vedge done_in vref vdd 0 core_load
 
-* one divider unit alone turns the bottom unit's voltage into the bleed current
+* one bleed unit alone turns the bottom unit's voltage into the bleed current
 vunit unit 0 0.1
 xunit unit 0 0 rhigh w=0.5u l=77u b=3
+
+* a copy of gm_ref's resistor, for Iref = v(vr) / rv
+vrcopy rcopy 0 0.1
+xrcopy rcopy 0 0 rhigh w=0.5u l=700u b=9
 
 .control
 * levels and currents at the end of each code, from the transient
 tran 1u 4m 0 1u
-meas tran vcore_code0 find v(vcore) at=999u
-meas tran supply0 avg i(vmreg) from=949u to=999u
-meas tran load0 avg i(vmload) from=949u to=999u
-meas tran bottom0 avg v(xreg.xcore.db3) from=949u to=999u
-meas tran vcore_code64 find v(vcore) at=1999u
-meas tran supply64 avg i(vmreg) from=1949u to=1999u
-meas tran load64 avg i(vmload) from=1949u to=1999u
-meas tran bottom64 avg v(xreg.xcore.db3) from=1949u to=1999u
-meas tran vcore_code127 find v(vcore) at=2999u
-meas tran supply127 avg i(vmreg) from=2949u to=2999u
-meas tran load127 avg i(vmload) from=2949u to=2999u
-meas tran bottom127 avg v(xreg.xcore.db3) from=2949u to=2999u
+let rv = -0.1/i(vrcopy)
+let iref = v(xgmref.vr)/rv
+let sense_error = v(xreg.sense) - v(vset)
+let edge_error = v(xregedge.sense) - v(vsetedge)
+foreach code 0 64 127
+  if $code eq 0
+    let at = 999u
+  end
+  if $code eq 64
+    let at = 1999u
+  end
+  if $code eq 127
+    let at = 2999u
+  end
+  let from = at - 50u
+  meas tran vcore_code{$code} find v(vcore) at=$&at
+  meas tran vdac_code{$code} find v(vdac) at=$&at
+  meas tran iref_code{$code} find iref at=$&at
+  meas tran sense_code{$code} find sense_error at=$&at
+  meas tran supply{$code} avg i(vmreg) from=$&from to=$&at
+  meas tran load{$code} avg i(vmload) from=$&from to=$&at
+  meas tran bottom{$code} avg v(xreg.xcore.b7) from=$&from to=$&at
+end
 meas tran vcore_low find v(vedge) at=1499u
+meas tran edge_low find edge_error at=1499u
 meas tran vcore_high find v(vedge) at=2999u
+meas tran edge_high find edge_error at=2999u
 meas tran iunit avg i(vunit) from=2900u to=2999u
 meas tran vcore_done find v(vcore) at=3999u
 meas tran load_done avg i(vmload) from=3949u to=3999u
 
 let runit = -0.1/iunit
-let vcore_err_code0_mv = (vcore_code0 - (0.4 + 0*2.362m))*1000
-let bleed_code0_na = bottom0/runit*1e9
-let own_code0_na = (supply0 - load0)*1e9 - bleed_code0_na
-let vcore_err_code64_mv = (vcore_code64 - (0.4 + 64*2.362m))*1000
-let bleed_code64_na = bottom64/runit*1e9
-let own_code64_na = (supply64 - load64)*1e9 - bleed_code64_na
-let vcore_err_code127_mv = (vcore_code127 - (0.4 + 127*2.362m))*1000
-let bleed_code127_na = bottom127/runit*1e9
-let own_code127_na = (supply127 - load127)*1e9 - bleed_code127_na
-let vcore_err_low_mv = (vcore_low - 0.2)*1000
-let vcore_err_high_mv = (vcore_high - 0.75)*1000
+foreach code 0 64 127
+  let vdac_code{$code}_mv = vdac_code{$code}*1000
+  let iref_code{$code}_na = iref_code{$code}*1e9
+  let sense_err_code{$code}_mv = sense_code{$code}*1000
+  let bleed_code{$code}_na = bottom{$code}/runit*1e9
+  let own_code{$code}_na = (supply{$code} - load{$code})*1e9 - bleed_code{$code}_na
+  let load_code{$code}_na = load{$code}*1e9
+end
+let sense_err_low_mv = edge_low*1000
+let sense_err_high_mv = edge_high*1000
 let done_shift_mv = (vcore_done - vcore_code127)*1000
-let load_code0_na = load0*1e9
-let load_code64_na = load64*1e9
-let load_code127_na = load127*1e9
 let load_done_na = load_done*1e9
 print vcore_code0 vcore_code64 vcore_code127
-print vcore_err_code0_mv vcore_err_code64_mv vcore_err_code127_mv
-print vcore_err_low_mv vcore_err_high_mv
+print vdac_code0_mv vdac_code64_mv vdac_code127_mv
+print iref_code0_na iref_code64_na iref_code127_na
+print sense_err_code0_mv sense_err_code64_mv sense_err_code127_mv
+print vcore_low vcore_high sense_err_low_mv sense_err_high_mv
 print bleed_code0_na bleed_code64_na bleed_code127_na
 print own_code0_na own_code64_na own_code127_na
 print load_code0_na load_code64_na load_code127_na load_done_na

@@ -14,13 +14,12 @@ cvdd vdd 0 100p
 vrefsrc vrefsrc 0 dc {vref} pwl(0 0 100u {vref})
 rref vrefsrc vref 1k
 
-* vset from the dac's level at the code through its output resistance
-* The dac drives only the input pair's gate and is no part of the loop, so a source
-* stands for it, through ss_0C's output resistance of the string and tree (3.9 MOhm at
-* code 0, 11.5 MOhm at code 127), the highest of the corners.
-.param rdac={3.9meg + code*60k}
-vsetsrc vsetsrc 0 dc {vref*(1/3 + code*1.9683e-3)} pwl(0 0 100u {vref*(1/3 + code*1.9683e-3)})
-rdac vsetsrc vset {rdac}
+* vset from gm_ref, fed with the dac's level at the code through its output resistance
+* The dac drives only gm_ref's input gate and is no part of the loop, so a source
+* stands for it, through 3 MOhm.
+vdacsrc vdacsrc 0 dc {vref*(55 + code)/508} pwl(0 0 100u {vref*(55 + code)/508})
+rdac vdacsrc vdac 3meg
+xgmref vdac vref vset vdd 0 gm_ref
 
 * replica lines held at their settle levels
 * done rises at 5 ms in the settling transient, and done_level sets it for the
@@ -38,18 +37,18 @@ xbcrossn cross_n hisrc vdd 0 sg13g2_buf_1
 xbdone done donesrc vdd 0 sg13g2_buf_1
 xdonen done_n done vdd 0 sg13g2_inv_1
 
-* regulator, loop opened between tap and vfb
+* regulator, loop opened between sense and vfb
 * The break is a short during the settling transient and becomes 1 GH and 1 GF for
 * the ac: the inductor holds the dc loop, the capacitor brings in the test signal.
-xreg vset vfb tap vref vcore vdd 0 regulator_core
-lbreak tap vfb 1n
+xreg vset vfb sense vref vcore vdd 0 regulator_core
+lbreak sense vfb 1n
 cbreak vfb inj 1f
 vinj inj 0 dc 0 ac 1
 
 * core load as at the top level
 xladder in_p in_n out_p out_n vcore 0 ladder
 xvcm vcm vcore 0 vcm_ref
-xrefdiv vref rst_hi step_a step_b step_c 0 refdiv
+xrefdiv vref done rst_hi step_a step_b step_c 0 refdiv
 xreplica rst_hi step_a step_b step_c vcm_rep settle settle_n straight straight_n cross cross_n
 + cap_p cap_n vcore 0 replica
 xvcmcal vcm vcm_rep done done_n vcore 0 vcm_cal
@@ -76,7 +75,7 @@ xwcrossn cross_n 0 cparasitic c=40f
 xwdonen done_n 0 cparasitic c=20f
 
 * Start the operating point from the settled transient. The control section fills in
-* start1 to start75 in the order of its node list. The ladder's, the replica's and
+* start1 to start80 in the order of its node list. The ladder's, the replica's and
 * vcm_cal's common-mode nodes carry a few pA, and without these starts the operating
 * point failed at tt_27C and ss_0C after done, where vcm_cal's stack floats, and ngspice
 * fell back to a transient operating point. 1e14 Ohm from every node to ground gives
@@ -91,14 +90,14 @@ xwdonen done_n 0 cparasitic c=20f
 + start49=0 start50=0 start51=0 start52=0 start53=0 start54=0 start55=0 start56=0
 + start57=0 start58=0 start59=0 start60=0 start61=0 start62=0 start63=0 start64=0
 + start65=0 start66=0 start67=0 start68=0 start69=0 start70=0 start71=0 start72=0
-+ start73=0 start74=0 start75=0
-.nodeset v(vcore)={start1} v(vset)={start2} v(tap)={start3} v(vfb)={start4}
++ start73=0 start74=0 start75=0 start76=0 start77=0 start78=0 start79=0 start80=0
+.nodeset v(vcore)={start1} v(vset)={start2} v(sense)={start3} v(vfb)={start4}
 .nodeset v(vcm)={start5} v(vcm_rep)={start6} v(in_p)={start7} v(in_n)={start8}
 .nodeset v(out_p)={start9} v(out_n)={start10} v(cap_p)={start11} v(cap_n)={start12}
 .nodeset v(xreg.tail)={start13} v(xreg.dd)={start14} v(xreg.oa)={start15} v(xreg.pg)={start16}
-.nodeset v(xreg.pb)={start17} v(xreg.xb)={start18} v(xreg.caz)={start19} v(xreg.dt1)={start20}
-.nodeset v(xreg.dt2)={start21} v(xreg.dt3)={start22} v(xreg.db1)={start23} v(xreg.db2)={start24}
-.nodeset v(xreg.db3)={start25}
+.nodeset v(xreg.pb)={start17} v(xreg.xb)={start18} v(xreg.caz)={start19} v(xreg.b1)={start20}
+.nodeset v(xreg.b2)={start21} v(xreg.b3)={start22} v(xreg.b5)={start23} v(xreg.b6)={start24}
+.nodeset v(xreg.b7)={start25}
 .nodeset v(xladder.v1p)={start26} v(xladder.v1n)={start27} v(xladder.v2p)={start28} v(xladder.v2n)={start29}
 .nodeset v(xladder.v3p)={start30} v(xladder.v3n)={start31} v(xladder.v4p)={start32} v(xladder.v4n)={start33}
 .nodeset v(xreplica.in_p)={start34} v(xreplica.in_n)={start35} v(xreplica.out_p)={start36} v(xreplica.out_n)={start37}
@@ -113,26 +112,27 @@ xwdonen done_n 0 cparasitic c=20f
 .nodeset v(xreplica.tf1)={start65} v(xreplica.tf2)={start66} v(xreplica.tf3)={start67} v(xreplica.tf4)={start68}
 .nodeset v(xreplica.tf5)={start69} v(xreplica.tf6)={start70} v(xreplica.tf7)={start71}
 .nodeset v(xvcmcal.head)={start72} v(xvcmcal.foot)={start73} v(xvcmcal.sn)={start74} v(xvcm.sn)={start75}
+.nodeset v(rst_hi)={start76} v(step_a)={start77} v(step_b)={start78} v(step_c)={start79} v(xrefdiv.top)={start80}
 .option rshunt=1e14 itl1=1000
 
 .control
-set nodes = ( vcore vset tap vfb vcm vcm_rep in_p in_n out_p out_n cap_p cap_n )
-set nodes = ( $nodes xreg.tail xreg.dd xreg.oa xreg.pg xreg.pb xreg.xb xreg.caz xreg.dt1 xreg.dt2 xreg.dt3 xreg.db1 xreg.db2 xreg.db3 )
+set nodes = ( vcore vset sense vfb vcm vcm_rep in_p in_n out_p out_n cap_p cap_n )
+set nodes = ( $nodes xreg.tail xreg.dd xreg.oa xreg.pg xreg.pb xreg.xb xreg.caz xreg.b1 xreg.b2 xreg.b3 xreg.b5 xreg.b6 xreg.b7 )
 set nodes = ( $nodes xladder.v1p xladder.v1n xladder.v2p xladder.v2n xladder.v3p xladder.v3n xladder.v4p xladder.v4n )
 set nodes = ( $nodes xreplica.in_p xreplica.in_n xreplica.out_p xreplica.out_n xreplica.far_p xreplica.far_n xreplica.sa1 xreplica.sb1 xreplica.rmid xreplica.zmid )
 set nodes = ( $nodes xreplica.tc1 xreplica.tc2 xreplica.tc3 xreplica.tc4 xreplica.tc5 xreplica.tc6 xreplica.tc7 )
 set nodes = ( $nodes xreplica.td1 xreplica.td2 xreplica.td3 xreplica.td4 xreplica.td5 xreplica.td6 xreplica.td7 )
 set nodes = ( $nodes xreplica.te1 xreplica.te2 xreplica.te3 xreplica.te4 xreplica.te5 xreplica.te6 xreplica.te7 )
 set nodes = ( $nodes xreplica.tf1 xreplica.tf2 xreplica.tf3 xreplica.tf4 xreplica.tf5 xreplica.tf6 xreplica.tf7 )
-set nodes = ( $nodes xvcmcal.head xvcmcal.foot xvcmcal.sn xvcm.sn )
-save $nodes vref vsetsrc
+set nodes = ( $nodes xvcmcal.head xvcmcal.foot xvcmcal.sn xvcm.sn rst_hi step_a step_b step_c xrefdiv.top )
+save $nodes vref vdacsrc vdac
 
 * two states: vcm_cal powered while the calibration runs, then off after done
 foreach state 0 1
   echo "regulator_tb_loop: done_level = $state"
   let state_index = $state
   let count = 0
-  while count lt 75
+  while count lt 80
     let count = count + 1
     alterparam start$&count = 0
   end
@@ -155,8 +155,8 @@ foreach state 0 1
     let level = v($node)[last]
     alterparam start$&count = $&level
   end
-  if count ne 75
-    echo "Error: the node list has $&count entries for 75 nodesets"
+  if count ne 80
+    echo "Error: the node list has $&count entries for 80 nodesets"
   end
   let settled = v(vcore)[last]
   set vcore_settled = "$&settled"
@@ -172,18 +172,18 @@ foreach state 0 1
   print vcore_mv break_shift_mv
 
   * A failed operating point goes on as a transient one, which leaves the rail and the
-  * ladder near 0 V. Stop before the ac if vset, vcore or the ladder's common mode is
+  * ladder near 0 V. Stop before the ac if vdac, the sense inverter or the ladder's common mode is
   * far off its level. The bounds leave room for mismatch.
-  let vset_off = abs(v(vset) - v(vsetsrc))
-  let vcore_off = abs(v(vcore) - 2*v(vsetsrc))
+  let vdac_off = abs(v(vdac) - v(vdacsrc))
+  let sense_off = abs(v(sense) - v(vset))
   let ladder_ratio = (v(out_p) + v(out_n))/(2*v(vcore))
   let good = 1
-  if vset_off gt 2m
-    echo "Error: vset is off its source, so the operating point is wrong"
+  if vdac_off gt 2m
+    echo "Error: vdac is off its source, so the operating point is wrong"
     let good = 0
   end
-  if vcore_off gt 10m
-    echo "Error: vcore is off twice vset, so the operating point is wrong"
+  if sense_off gt 10m
+    echo "Error: the sense inverter is off vset, so the operating point is wrong"
     let good = 0
   end
   if abs(ladder_ratio - 0.45) gt 0.15
@@ -191,11 +191,11 @@ foreach state 0 1
     let good = 0
   end
 
-  * loop gain, T = -v(tap)/v(vfb)
+  * loop gain, T = -v(sense)/v(vfb)
   if good eq 1
     echo "regulator_tb_loop: loop gain"
     ac dec 20 0.1 10meg
-    let loop = -v(tap)/v(vfb)
+    let loop = -v(sense)/v(vfb)
     let loop_db = db(loop)
     let loop_deg = 180/pi*cph(loop)
     meas ac dc_gain_db find loop_db at=0.1

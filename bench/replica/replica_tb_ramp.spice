@@ -20,7 +20,7 @@ virep vcore vcore_rep 0
 vivcm vcore vcore_vcm 0
 
 * place the blocks
-xdiv vref rst_hi step_a step_b step_c 0 refdiv
+xdiv vref done rst_hi step_a step_b step_c 0 refdiv
 xvcm vcm vcore_vcm 0 vcm_ref
 xcal vcm vcm_rep done done_n vcore_vcm 0 vcm_cal
 xrep rst_hi step_a_ac step_b step_c_ac vcm_rep settle settle_n straight straight_n cross cross_n

@@ -11,7 +11,7 @@ vref vref_src 0 {vref}
 rref vref_src vref 1k
 
 * place the blocks; vcm0 is the reference, with nothing on it
-xdiv vref rst_hi step_a step_b step_c 0 refdiv
+xdiv vref done rst_hi step_a step_b step_c 0 refdiv
 xvcm vcm vcore 0 vcm_ref
 xvcm0 vcm0 vcore 0 vcm_ref
 xcal vcm vcm_rep done done_n vcore 0 vcm_cal

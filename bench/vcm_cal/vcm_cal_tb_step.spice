@@ -2,7 +2,8 @@
 
 .param edge=5n
 
-* rail steps as the search moves between codes 64, 96 and 32
+* rail steps of +76 and -151 mV, above any step of the search (32 codes move the rail
+* by 20 to 35 mV)
 vdd vdd 0 {vdd}
 vcore vcore_src 0 pwl(0 0.5512 1m 0.5512 1.02m 0.6268 2m 0.6268 2.02m 0.4756)
 rcore vcore_src vcore 100
@@ -10,7 +11,7 @@ vref vref_src 0 {vref}
 rref vref_src vref 1k
 
 * place the blocks
-xdiv vref rst_hi step_a step_b step_c 0 refdiv
+xdiv vref done rst_hi step_a step_b step_c 0 refdiv
 xvcm vcm vcore 0 vcm_ref
 xcal vcm vcm_rep done done_n vcore 0 vcm_cal
 xrep rst_hi step_a step_b step_c vcm_rep settle settle_n straight straight_n cross cross_n
