@@ -1,7 +1,6 @@
-replica ramp: two trials at one rail code, then the small-signal integrator
+replica ramp: two trials at one rail, then the small-signal integrator
 
-.param code=64
-.param rail={0.40 + code*2.362m}
+.param rail=0.55
 .param tcyc={1/32768}
 .param edge=5n
 
@@ -10,7 +9,7 @@ replica ramp: two trials at one rail code, then the small-signal integrator
 
 * supply the rails through a series resistance
 vdd vdd 0 {vdd}
-vcore vcore_src 0 {0.40 + code*2.362m}
+vcore vcore_src 0 {rail}
 rcore vcore_src vcore 100
 vref vref_src 0 {vref}
 rref vref_src vref 1k
@@ -181,7 +180,7 @@ let gout_ns = 1e9*gs
 
 * compare the Gm at which this trial would balance with the ladder's target
 * the end voltage is taken back to a Gm error along the small-signal slope, so the
-* figure is exact only near the balance code
+* figure is exact only near the balance rail
 let gm_bal = gm_ns - 1e9*(end_mv/1000)*cs/((step_mv/1000)*tint)
 let gm_target_ns = 1e9*4*2*pi*250*38.2e-12*kcap
 let cal_error_pct = 100*(gm_bal/gm_target_ns - 1)
