@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and again
-later by reading the plan and the specification. The table keeps each finding that
+later by reading the plan and the specification. The change of the rail from a held
+voltage to a held current (S1) was reviewed in the same way before it was built,
+from the requirements and the changed plan alone, with hand calculation and single-
+and two-device runs of the kit's models; its findings are G1 to G6. The table keeps each finding that
 held, its severity, the fix and the bench or run that covers it. Findings from the
 first simulations of the circuit are added with the same layout. A covering bench
 that is not written yet is named as such, and its item stands in the pending list
@@ -42,8 +45,10 @@ that is not written yet is named as such, and its item stands in the pending lis
      - fatal
      - The unit inverters are sized so that ff_70C calibrates at 0.411 V (CI run,
        schematic; the rail sweep asks 0.405 V), and the
-       DAC window is 0.40 to 0.70 V (a departure from the specification's
-       0.2 to 0.5 V, stated in the README with its figures).
+       DAC window was 0.40 to 0.70 V (a departure from the specification's
+       0.2 to 0.5 V). Since S1 the code sets a current, and the rail that each
+       corner calibrates to (0.44 to 0.68 V) follows from it; the README gives
+       the code range in place of the window.
      - make ota-sweep; cutoff row at every corner
    * - DR4
      - A five-transistor OTA cannot swing the PMOS pass gate over the load range
@@ -312,3 +317,88 @@ that is not written yet is named as such, and its item stands in the pending lis
      - The benches print their counts and end normally, with no FATAL line, and the
        recipe fails on an error exit or a missing count.
      - fault cal_sar_comparator_polarity (logic_bench row)
+   * - S1
+     - The calibration held a voltage, so the cutoff moved about +0.6 %/K after it:
+       code 74, found at 27 C, gave 218.5 Hz at 7 C and 278.7 Hz at 47 C
+       (filter bench on the tree of commit a10f917, FDDTA extracted).
+     - serious
+     - The code sets a current: gm_ref turns the DAC's voltage into ``Iref`` over
+       an rhigh resistor and passes it through a diode-connected unit inverter,
+       and the regulator holds a second such inverter on the rail at the same
+       switching point (regulator note). The cutoff now moves by -0.12 to -0.16 %/K.
+     - cutoff_drift row (the held circuit 20 K below and above the corner within
+       0 to 70 C); cutoff_37C row
+   * - S5
+     - The replica's gates drift through the integrating phase far from the final
+       code (12.0 mV below vcm at ff_70C in trial 1), and the old drift figure
+       covered only the first 40 us.
+     - minor
+     - The filter bench prints the gates' common mode against vcm at each compare
+       (compare_cm_errors_mv). With the current reference the first trial runs
+       nearer the final rail, and trial 1 at ff_70C ends 4.9 mV low. The row
+       holds the last two trials, which decide bits 1 and 0. Over the eight
+       mismatch samples at tt_27C the last two trials reach 0.09 to 0.87 mV, which
+       the row, held at the corners, does not judge.
+     - compare_cm row at every corner
+   * - S6
+     - The offset row read a circuit with no mismatch, so its figure was zero by
+       symmetry.
+     - minor
+     - The locked stretch row now takes three sigma over the eight mismatch
+       samples, from the cutoff_mismatch runs.
+     - offset row (stretch)
+   * - G1
+     - The replica's input gates float for 64 cycles, and a unit inverter's gate
+       leaks 7.6 to 115 pA (one-device runs), so in the reviewer's case the gates
+       fell 11.5 to 77.5 mV below vcm by the compare; the compare_cm row could
+       not pass.
+     - reported fatal; does not hold
+     - The replica as built returns the input gates' tunnelling current through
+       120 um of minimum-length pMOS overlap on each gate (gate tunnelling note),
+       which the changed plan did not describe. The whole circuit gives 0.06 to
+       0.39 mV in the last two trials at the three corners.
+     - compare_cm row; compare_cm_errors_mv of the filter bench
+   * - G2
+     - The sense inverter's switching point follows the rail with a gain of 0.62
+       to 0.71, not 0.5, and its node adds a pole near 20 kHz at ss_0C and code 0,
+       so the crossover moves up and the margin there may fall below 45 degrees.
+     - serious
+     - No change was needed: with the sense inverter and the real load the worst
+       margin is 60.6 degrees (ff_70C, code 0, after done), and ss_0C at code 0
+       gives 76.3 degrees, because that code now asks for 2.1 nA a unit and the
+       core draws 159 nA (regulator note).
+     - regulator_pm row at codes 0 and 127; fault regulator_rc_on_mirror_diode
+   * - G3
+     - The voltage-to-current OTA's output must sit at vdac plus the follower's
+       Vgs: with a wide follower it sits under 0.1 V at ff_70C and code 0, where
+       the load mirror leaves saturation, and at ss_0C and code 127 it needs more
+       room below the tail than a small input pair gives.
+     - serious
+     - Held: a 1 x 4 um follower left the output at 92 mV, 14 dB of loop gain and
+       5 % of Iref in error at ff_70C, code 0. The follower is 0.5 x 20 um and the
+       input pair 2 x 20 um with its bulk on vdd, which leave at least 151 mV at
+       both ends.
+     - gm_ref bench (window_mv, vr_error_mv); gm_ref_pm row
+   * - G4
+     - A switch that powers the reference divider down after done drops enough
+       to change the step against the reset if each string has its own.
+     - minor
+     - One pMOS of 10 x 0.13 um, bulk on vref, feeds both strings, so its drop
+       scales every tap alike. The calibrated codes at ss_0C and ff_70C were the
+       same with and without it (98 and 21).
+     - cutoff rows; power_corners row
+   * - G5
+     - The plan gave no stability row for the voltage-to-current loop.
+     - minor
+     - A loop bench opens it between vr and the OTA's input: 72.4 to 78.7
+       degrees at codes 0 and 127 at the three corners.
+     - gm_ref_pm row
+   * - G6
+     - vset is fed through 1/gm of the reference nMOS, 12 to 22 MOhm, so it
+       settles with a time constant near 20 us, not 3 us, inside the same settle
+       phase as the regulator.
+     - minor
+     - Measured with the DAC, gm_ref, the regulator and the core: the search's
+       largest step settles to 0.1 mV within 261 us at ss_0C, inside the 305 us
+       settle phase, and the full-scale steps within 300 us.
+     - regulator_startup bench; trial_cm and compare_cm rows
