@@ -57,6 +57,9 @@ Operating conditions
      - 1.08 to 1.32 V
    * - Temperature
      - 0 to 70 C
+   * - Temperature change after the calibration
+     - up to 20 K either way within 0 to 70 C, for a cutoff within 230 to 270 Hz;
+       a new reset calibrates again at the new temperature
    * - vref
      - 0.6 V, a source of 100 Ohm or less
    * - clk
@@ -100,18 +103,24 @@ start of the trial.
 done rises 591 clock edges after the release of rst_n (18.0 ms), two of them for
 the reset synchroniser. The last decision and done change on the same edge, so
 read code[6:0] a few cycles after done. The code then stays, and the logic's clock
-is gated. A new reset restarts the search. The code sets the core rail to
-0.40 V + code x 2.362 mV.
+is gated. A new reset restarts the search.
 
-The specification's rail window is 0.2 to 0.5 V. This design uses 0.40 to 0.70 V,
-because the unit inverters must keep ff_70C at 0.40 V or more (replica error and
-OTA gain), and at that size ss_0C needs 0.685 V for its Gm (rail sweep, schematic).
+The code sets a current, not a voltage. The DAC gives
+``vdac = vref x (55 + code) / 508`` (65 to 215 mV), an on-chip rhigh resistor of
+22.9 MOhm (tt_27C) turns it into ``Iref``, and the regulator sets the core rail to
+the level at which a unit inverter of the ladder, with its input at vcm, carries
+``Iref``. The inverters' transconductance is then set by a current, so the cutoff
+moves far less with temperature after the calibration than with the rail held as a
+voltage (see Results below). Over the corners and codes the rail lies between
+0.40 and 0.70 V.
 
 While the calibration runs, the replica's own common-mode source draws about
-0.1 to 0.7 uA from the core rail. It is switched off when done rises, which kicks the
-rail up by about 35 mV for a moment. The rail is back within 1.3 mV four clock cycles
-later and settled within about 150 us (filter bench, calibration record at tt_27C,
-schematic with the FDDTA extracted).
+0.1 to 0.7 uA from the core rail, and the replica's reference divider draws 88 to
+174 nA from vref. Both are switched off when done rises. That kicks the rail up by
+about 32 mV for a moment; it is back within 1.1 mV four clock cycles later and
+settled within about 200 us. vcm dips by about 15 mV, is back within 1.2 mV after
+0.5 ms and settles 0.3 mV above its level before done (typical transient at
+tt_27C, schematic with the FDDTA extracted, on the tree of commit 7aebb76).
 
 Results
 -------
@@ -120,10 +129,11 @@ Every figure below is from a run on transistors with the FDDTA core taken from i
 extracted layout (capacitance only) and the other blocks from their schematics,
 except the dynamic range, which is the model's. The filter rows come from
 ``signoff sim signoff/arum_gyre.toml filter --corner CORNER --samples 0`` run on the
-tree of commit 2295f79, the mismatch row from the CI run named in the README, and
-the model rows from ``make model`` at commit 955c9ba (the blocks that the model is
-fitted from are unchanged since). The README gives the CI run's
-figures for every row.
+tree of commit 662cc0e, the mismatch rows from
+``signoff sim signoff/arum_gyre.toml filter --corner tt_27C --samples 8`` on the tree
+of commit 7aebb76 (the same circuit), and the model rows from ``make model`` at
+commit 955c9ba (the blocks that the model is fitted from are unchanged since). The
+README gives the CI run's figures for every row.
 
 .. list-table::
    :header-rows: 1
@@ -134,34 +144,49 @@ figures for every row.
      - ff_70C
      - Limit
    * - Code found
-     - 74
-     - 120
-     - 16
+     - 59
+     - 98
+     - 21
+     -
+   * - DAC voltage at that code (mV)
+     - 134.6
+     - 180.7
+     - 89.8
      -
    * - Core rail after done (V)
-     - 0.5736
-     - 0.6821
-     - 0.4365
-     - 0.40 to 0.70
+     - 0.5744
+     - 0.6826
+     - 0.4370
+     -
    * - Cutoff (Hz)
-     - 249.8
-     - 240.9
-     - 244.4
+     - 251.5
+     - 241.7
+     - 245.2
      - 230 to 270
    * - Cutoff, 8 mismatch samples (Hz)
-     - 246.7 to 254.6
+     - 249.9 to 253.3
      -
      -
      - 230 to 270
+   * - Cutoff 20 K off the corner, code held (Hz)
+     - 257.6 at 7 C, 245.3 at 47 C
+     - 236.0 at 20 C
+     - 253.2 at 50 C
+     - 230 to 270
+   * - Cutoff drift with the code held (%/K)
+     - -0.122 to -0.124
+     - -0.119
+     - -0.162
+     -
    * - Attenuation at 500 Hz (dB)
-     - 29.7
-     - 31.5
-     - 29.2
+     - 29.4
+     - 31.3
+     - 29.1
      - 25 or more
    * - THD, 20 mV peak at 25 Hz (dB)
      - -56.2
      - -54.8
-     - -59.8
+     - -59.9
      - -40 or less
    * - Gain at 25 Hz (dB)
      - -6.44
@@ -169,9 +194,9 @@ figures for every row.
      - -7.68
      - -9 to -3
    * - Input-referred noise, 1 to 250 Hz (uVrms)
-     - 42.8
-     - 38.9
-     - 52.1
+     - 42.6
+     - 38.8
+     - 52.0
      - 60 or less
    * - Calibration time after reset release (ms)
      - 18.0
@@ -179,14 +204,19 @@ figures for every row.
      - 18.0
      - 30 or less
    * - Power after calibration (uW)
-     - 0.646
-     - 0.502
-     - 1.019
-     - 1 at tt_27C
+     - 0.540
+     - 0.434
+     - 0.835
+     - 1 or less
    * - Output offset, untrimmed (mV)
-     - 0.0010
      - -0.0001
+     - 0.0009
      - 0.0004
+     -
+   * - Output offset, 8 mismatch samples (mV)
+     - -0.82 to 1.99
+     -
+     -
      -
    * - Dynamic range, model (dB)
      - 58.5
@@ -196,21 +226,36 @@ figures for every row.
 
 The noise comes from .noise on the held circuit, since ngspice has no periodic noise
 analysis; the clocked parts are idle after done, so the estimate covers the filter in
-use. The cutoff at ss_0C is low because the calibration settles there about 4.5 mV
+use. The cutoff at ss_0C is low because the calibration settles there about 4 mV
 below the rail at which the ladder alone gives 250 Hz (0.6866 V, model bench); the
 replica's large-signal error differs between the corners by that much. Power is
-vdd times the current of vdd and vref together. At tt_27C the reference strings on
-vref draw 118 nA of it (0.14 uW). At ff_70C the power is 1.019 uW, where the
-specification sets no limit; its limit of 1 uW is at tt_27C.
+vdd times the current of vdd and vref together, after done, when the replica's
+reference divider is off. The specification limits power at tt_27C; the design
+holds 1 uW at every corner.
+
+The drift is the slope from the corner to each point 20 K away with the code held.
+At tt_27C the two slopes are -0.122 %/K (to 7 C) and -0.124 %/K (to 47 C). The
+cutoff falls with temperature because ``Iref`` rises by about 0.23 %/K with the
+rhigh resistor while the inverters' Gm per unit current falls by about 0.33 %/K.
+With the rail held as a voltage the same runs gave +0.6 %/K (218.5 and 278.7 Hz at
+7 and 47 C for code 74, on the tree of commit a10f917).
+
+The passband gain spreads from -5.89 to -7.68 dB over the corners (gain at 25 Hz),
+so a system that needs a defined gain trims it after the filter.
 
 Main curves
 -----------
 
-The calibrated responses at the three corners, and the noise density and the 25 Hz
-tone at tt_27C, are from the same filter bench runs, drawn by
-``bench/filter/plot_filter.py`` (``make datasheet-figures``).
+The calibrated responses at the three corners, the cutoff against temperature with
+each corner's code held, and the noise density and the 25 Hz tone at tt_27C, are
+from the same filter bench runs, drawn by ``bench/filter/plot_filter.py``
+(``make datasheet-figures``). Each corner's drift line holds its own run, the held
+runs 20 K away within 0 to 70 C, and the run 10 K above the corner, which at
+ff_70C lies at 80 C, outside the operating range.
 
 .. image:: figures/response.png
+
+.. image:: figures/drift.png
 
 .. image:: figures/noise.png
 

@@ -102,7 +102,7 @@ load mirror       nMOS 0.5/100 um      as in the regulator
 follower          nMOS 0.5/20 um       its Vgs keeps the OTA's output at least
                                        0.15 V above ``vss`` at ff_70C code 0 and
                                        0.15 V below the tail at ss_0C code 127
-``Rv``            rhigh 0.5 um x 7 mm  22.7 MOhm at tt_27C: 5.8 nA at 132 mV
+``Rv``            rhigh 0.5 um x 7 mm  22.9 MOhm at tt_27C: 5.9 nA at code 59
 dominant pole     MIM 26 x 26 um       1 pF at the OTA's output
 copy mirror       pMOS 2/20 um, 1:1    long, so ``vdd`` and ``vtop`` barely move
                                        the copy

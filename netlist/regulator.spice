@@ -19,7 +19,7 @@ xmt tail pb vdd vdd sg13_lv_pmos w=2u l=20u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * input pair, vset on the mirror side
 * 4u x 10u: weak inversion, Avt/sqrt(WL) = 0.35 mV. The bulk on vdd raises Vsg, which
-* leaves the drains room at the lowest switching point, 0.2 V at ff_70C.
+* leaves the drains room at the lowest switching point, 0.22 V at ff_70C.
 xm1 dd vset tail vdd sg13_lv_pmos w=4u l=10u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xm2 oa vfb tail vdd sg13_lv_pmos w=4u l=10u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 * load mirror 0.5u x 100u: Vgs about 0.13 V at ff_70C and 2 nA, so the diode is not

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """filter datasheet plots"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +29,26 @@ def save(fig, path):
     print(f"plot_filter: wrote {path}")
 
 
+def deck_temperature(path):
+    """The last .temp card of a deck, which overrides the header's."""
+    found = re.findall(r"^\.temp\s+([-+0-9.eE]+)", path.read_text(), re.M)
+    if not found:
+        sys.exit(f"plot_filter: no .temp in {path}")
+    return float(found[-1])
+
+
+def held_cutoffs(run):
+    """Temperature and cutoff of the corner's run and of each held run at another temperature."""
+    folders = [(run, run / "header.spice")]
+    folders += [(folder, folder / "measurement.sp") for folder in sorted(run.iterdir())
+                if (folder / "measurement.sp").is_file()]
+    points = []
+    for folder, deck in folders:
+        ac = raw.read(folder / "ac.raw")[0]
+        points.append((deck_temperature(deck), figures.cutoff_hz(ac["frequency"].real, ac["vout"])))
+    return points
+
+
 def main(target_folder, run_folders):
     runs = [Path(folder) for folder in run_folders]
     target = Path(target_folder)
@@ -47,6 +68,16 @@ def main(target_folder, run_folders):
     axis.set_ylim(-60, 5)
     axis.legend(fontsize=7)
     save(fig, target / "response.png")
+
+    # plot the cutoff against temperature with each corner's code held
+    fig, axis = axes("Cutoff with the code held (FDDTA extracted)", "Temperature (C)", "Cutoff (Hz)")
+    for run in runs:
+        points = sorted(held_cutoffs(run))
+        axis.plot([t for t, _ in points], [f for _, f in points], marker="o", label=run.name)
+    axis.axhspan(230, 270, color="grey", alpha=0.1)
+    axis.set_xlim(-5, 85)
+    axis.legend(fontsize=7)
+    save(fig, target / "drift.png")
 
     # plot the input-referred noise of the first run
     noise = raw.read(runs[0] / "noise.raw")[0]
