@@ -150,12 +150,12 @@ leaks 126 pA at ff_70C.
 Running the bench
 -----------------
 
-You run one trial, a repeat and the small-signal integrator at one code with::
+You run one trial, a repeat and the small-signal integrator at one rail with::
 
-   signoff sim signoff/arum_gyre.toml replica_ramp --corner tt_27C --at code=69
+   signoff sim signoff/arum_gyre.toml replica_ramp --corner tt_27C --at rail=0.563
 
-Without ``--at`` the bench runs at code 64. ``make replica`` runs codes 0, 64 and
-127 at the three corners and 8 mismatch samples at tt, and writes the table in
+Without ``--at`` the bench runs at 0.55 V. ``make replica`` runs 0.40, 0.55 and
+0.70 V at the three corners and 8 mismatch samples at tt, and writes the table in
 ``doc/replica_ramp.rst``.
 
 The bench prints the following figures.
@@ -185,13 +185,16 @@ The bench prints the following figures.
      - small-signal Gm, capacitance and conductance per side
    * - ``cal_error_pct``
      - Gm at which the trial would balance, against 4 wc times 38.2 pF at the
-       corner's capacitor value, valid near the balance code only
+       corner's capacitor value, valid near the balance rail only
 
 Measured figures
 ----------------
 
-All figures are from the schematic. The balance rows were made with the command
-above, at the code that is nearest the balance at each corner.
+All figures are from the schematic. The balance rows below date from the first
+landing, before the unit inverter was doubled (review table, L3), when the bench
+took a code of the rail's voltage window (``vcore = 0.40 V + code x 2.362 mV``, so
+code 69 is 0.563 V, 116 is 0.674 V and 5 is 0.412 V); they were not rerun. The
+current figures at three rails a corner are in ``doc/replica_ramp.rst``.
 
 ============= ===== ======== ======= ======== ======== ===== ====== =========
 Corner        Code  reset mV end mV  cmp_out  atten    gm nS gout nS cal error

@@ -7,7 +7,7 @@ from pathlib import Path
 
 CORNERS = ["ss_0C_1v32", "ff_70C_1v08", "ff_wcs", "ss_bcs"]
 BENCHES = ["ota_sweep", "ladder_ac", "vcm_cal_step", "replica_ramp", "comparator_offset",
-           "dac_dc", "regulator", "regulator_dc", "startup"]
+           "dac_dc", "gm_ref", "regulator", "regulator_dc", "startup"]
 RUNS = Path("build/crossings")
 KEEP = {
     "ota_sweep": ["rail_gm216", "rail_gm240", "rail_gm264"],
@@ -15,9 +15,10 @@ KEEP = {
     "vcm_cal_step": ["up_mv", "down_vs_settled_mv", "static1_mv", "static2_mv"],
     "replica_ramp": ["reset_mv", "ramp_error_pct", "gate_drift_mv", "cal_error_pct"],
     "comparator_offset": ["offset_mv", "hysteresis_mv", "delay_us"],
-    "dac_dc": ["inl_lsb", "dnl_lsb", "vset_code0", "vset_code127"],
+    "dac_dc": ["inl_lsb", "dnl_lsb", "vdac_code0", "vdac_code127"],
+    "gm_ref": ["iref_na", "window_mv", "pm_deg"],
     "regulator": ["pm_deg"],
-    "regulator_dc": [],
+    "regulator_dc": ["vcore_code0", "vcore_code64", "vcore_code127", "sense_code0", "sense_code127"],
     "startup": ["rail_end", "cm_end", "settle_ms"],
 }
 
@@ -63,7 +64,8 @@ def main(target, run):
         "runs are ``signoff sim bench/crossings/crossings.toml BENCH --corner CORNER`` on",
         "the schematic (the FDDTA from its extracted layout where a bench uses it), with",
         "each bench's default parameters (the ladder at a fixed 0.56 V rail, the replica at",
-        "code 64), so they show that each block works there, not the calibrated figures.",
+        "0.55 V, gm_ref and the regulator at code 64), so they show that each block",
+        "works there, not the calibrated figures.",
         "A failure is listed as the bench reported it, and 'not run' marks a bench that was",
         "left out of the round.",
         "",
