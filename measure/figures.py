@@ -186,6 +186,18 @@ def _settle_ends(time, settle, level):
     return ends
 
 
+def _trials(time, settle, compare, level):
+    """Each trial's end of settle and the first compare clock after it."""
+    compares = crossings(time, compare, level)
+    trials = []
+    for end in _settle_ends(time, settle, level):
+        following = [moment for moment in compares if moment > end]
+        if not following:
+            raise MeasureError(f"no compare after the settle phase that ends at {end:.6g} s")
+        trials.append((end, following[0]))
+    return trials
+
+
 def trial_common_mode_errors(time, settle, compare, gate_cm, vcm, level, before=1e-6):
     """For each trial, the gates' common mode at the end of settle less the vcm settled at its compare.
 
@@ -193,15 +205,10 @@ def trial_common_mode_errors(time, settle, compare, gate_cm, vcm, level, before=
     compare clock that follows, when the trial's rail has had the whole trial to settle.
     """
     time, settle, compare, gate_cm, vcm = _record(time, settle, compare, gate_cm, vcm)
-    ends = _settle_ends(time, settle, level)
-    compares = crossings(time, compare, level)
     errors = []
-    for end in ends:
-        following = [moment for moment in compares if moment > end]
-        if not following:
-            raise MeasureError(f"no compare after the settle phase that ends at {end:.6g} s")
+    for end, moment in _trials(time, settle, compare, level):
         gates = np.interp(end - before, time, gate_cm)
-        settled = np.interp(following[0] - before, time, vcm)
+        settled = np.interp(moment - before, time, vcm)
         errors.append(float(gates - settled))
     return errors
 
@@ -229,14 +236,9 @@ def compare_common_mode_errors(time, settle, compare, gate_cm, vcm, level, befor
     gates have floated through the whole integrating phase by then.
     """
     time, settle, compare, gate_cm, vcm = _record(time, settle, compare, gate_cm, vcm)
-    ends = _settle_ends(time, settle, level)
-    compares = crossings(time, compare, level)
     errors = []
-    for end in ends:
-        following = [moment for moment in compares if moment > end]
-        if not following:
-            raise MeasureError(f"no compare after the settle phase that ends at {end:.6g} s")
-        moment = following[0] - before
+    for _, moment in _trials(time, settle, compare, level):
+        moment -= before
         errors.append(float(np.interp(moment, time, gate_cm) - np.interp(moment, time, vcm)))
     return errors
 

@@ -260,12 +260,12 @@ def test_trial_common_mode_drifts_need_the_record_after_settle():
         figures.trial_common_mode_drifts(time, settle, time * 0 + 0.25, 0.6)
 
 
-def test_trial_common_mode_errors_need_a_compare():
+@pytest.mark.parametrize("measure", [figures.trial_common_mode_errors, figures.compare_common_mode_errors])
+def test_common_mode_errors_need_a_compare(measure):
     time = np.linspace(0, 2e-3, 2001)
     settle = np.where(time < 1e-3, 1.2, 0.0)
     with pytest.raises(figures.MeasureError):
-        figures.trial_common_mode_errors(time, settle, np.zeros_like(time), time * 0 + 0.25,
-                                         time * 0 + 0.25, 0.6)
+        measure(time, settle, np.zeros_like(time), time * 0 + 0.25, time * 0 + 0.25, 0.6)
 
 
 def test_compare_common_mode_errors_of_known_trials():
@@ -280,14 +280,6 @@ def test_compare_common_mode_errors_of_known_trials():
     gate_cm = np.where(time < 2.5e-3, 0.25 + ramp_one, 0.30 + ramp_two)
     errors = figures.compare_common_mode_errors(time, settle, compare, gate_cm, vcm, 0.6)
     assert errors == pytest.approx([-0.4e-3, 0.7e-3], abs=2e-6)
-
-
-def test_compare_common_mode_errors_need_a_compare():
-    time = np.linspace(0, 2e-3, 2001)
-    settle = np.where(time < 1e-3, 1.2, 0.0)
-    with pytest.raises(figures.MeasureError):
-        figures.compare_common_mode_errors(time, settle, np.zeros_like(time), time * 0 + 0.25,
-                                           time * 0 + 0.25, 0.6)
 
 
 def test_compare_common_mode_errors_fail_on_a_short_column():
