@@ -134,8 +134,15 @@ Upper-case letters in the work path
 ngspice lowercases the deck's text, the d_cosim model's path to the logic's vvp file
 among it. A filter bench run from a folder named with a capital letter
 (``/tmp/exA``) printed "Unable to open input file", ran without the logic and ended
-with "done never rises within 30 ms". The bench then fails, as it should, but the
-cause is only in the calibration log. Run the benches from a path in lower case.
+with "done never rises within 30 ms". In a CI run from ``/tmp/ciA`` nine of the
+twelve calibrating runs failed that way, but the filter runs at ss_0C and ff_70C and
+the typ run hung instead: both of ngspice's threads waited in the co-simulation
+shim (``cr_yield_to_sim`` and ``run_vvp``, read with gdb) with no CPU used, until
+the run was stopped. The filter and typ benches now give the logic and the clock file
+to their decks as paths relative to the run folder, which carry no capitals, and
+stop before the run if a path would. The deck benches (startup, cal_sar_cosim,
+typ_pin) take the logic from ``$ROOT`` and still need the project under a path in
+lower case.
 
 Bench time-out
 --------------

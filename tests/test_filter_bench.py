@@ -73,3 +73,19 @@ def test_nodesets_need_the_latch_nodes(tmp_path):
     settle_record(path, ["vcm"])
     with pytest.raises(SystemExit):
         filter_tb.nodesets(path, 1.32)
+
+
+def test_model_paths_are_relative_and_lowercase_under_a_capital_root(tmp_path):
+    root = tmp_path / "CiRoot" / "main"
+    folder = root / "build" / "signoff" / "arum_gyre" / "spec" / "filter" / "ss_0C"
+    folder.mkdir(parents=True)
+    logic = root / "build" / "rtl" / "cal_sar.vvp"
+    assert filter_tb.model_path(logic, folder) == "../../../../../rtl/cal_sar.vvp"
+    assert filter_tb.model_path(folder / "clock.txt", folder) == "clock.txt"
+
+
+def test_model_path_with_a_capital_fails(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(SystemExit):
+        filter_tb.model_path(folder / "Clock.txt", folder)

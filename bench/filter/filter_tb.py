@@ -97,6 +97,18 @@ vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 5e-9:.6e} {vdd})
 rrst rst_src rst_n 1k"""
 
 
+def model_path(path, folder):
+    """A path for a model card in a deck run from folder, relative, so that it has no capitals.
+
+    ngspice lowercases the paths in a model card, so a project under a folder with a
+    capital letter lost the logic, and some runs then hung in the co-simulation.
+    """
+    relative = os.path.relpath(path, folder)
+    if relative != relative.lower():
+        sys.exit(f"filter_tb: {relative} has capitals, which ngspice would lowercase")
+    return relative
+
+
 def clocked_cells(folder, netlist, stop):
     """Write the digitally clocked copy of the cells and its clock's edges; return both paths."""
     # The clock pin's 1,050 edges would each cost about 20 time steps of the whole
@@ -327,7 +339,8 @@ def main():
     print(f"filter_tb: calibration transient, reltol {reltol if reltol is not None else 'of the configuration'}", flush=True)
     clocked, clock = clocked_cells(folder, netlist, CAL_LIMIT + RESET_RELEASE + 2 * READ_DELAY)
     deck = folder / "calibration.sp"
-    deck.write_text(calibration_deck(header, clocked, vdd, vref, search_vvp, reltol, clock))
+    deck.write_text(calibration_deck(header, clocked, vdd, vref, model_path(search_vvp, folder), reltol,
+                                     model_path(clock, folder)))
     run(deck, folder / "calibration.log")
     code = report_calibration(folder, vdd)
     if calibration_only:

@@ -47,7 +47,8 @@ def main():
     print("typ_tb: reset, calibration and a 25 Hz tone in one transient", flush=True)
     clocked, clock = filter_tb.clocked_cells(folder, netlist, STOP)
     deck = folder / "typ.sp"
-    deck.write_text(typ_deck(header, clocked, vdd, vref, logic_vvp, clock))
+    deck.write_text(typ_deck(header, clocked, vdd, vref, filter_tb.model_path(logic_vvp, folder),
+                             filter_tb.model_path(clock, folder)))
     filter_tb.run(deck, folder / "typ.log")
 
     # read the code once it has landed, then the tone over its last period
