@@ -194,7 +194,7 @@ All figures are from the schematic. The balance rows below date from the first
 landing, before the unit inverter was doubled (review table, L3), when the bench
 took a code of the rail's voltage window (``vcore = 0.40 V + code x 2.362 mV``, so
 code 69 is 0.563 V, 116 is 0.674 V and 5 is 0.412 V); they were not rerun. The
-current figures at three rails a corner are in ``doc/replica_ramp.rst``.
+current figures at three rails a corner are in the replica ramp figures.
 
 ============= ===== ======== ======= ======== ======== ===== ====== =========
 Corner        Code  reset mV end mV  cmp_out  atten    gm nS gout nS cal error

@@ -3,16 +3,18 @@
 arum-gyre is a fifth-order Butterworth low-pass filter with a 250 Hz cutoff for the
 biopotential channel of a wearable ECG chip in IHP SG13G2. It is an FDDTA ladder: a
 doubly terminated LC prototype mapped through gyrators onto a Gm-C network of
-weak-inversion inverter OTAs. A one-time calibration at power-up sets the filter's own
-supply rail, and with it the inverters' transconductance, so that the cutoff holds at
-every corner. The IP runs from 1.08 to 1.32 V and 0 to 70 C.
+weak-inversion inverter OTAs. A one-time calibration at power-up chooses the current
+that each unit inverter carries, and the filter's own supply rail is regulated to the
+level at which a unit inverter carries it, so that the cutoff holds at every corner
+and stays put when the temperature moves afterwards. The IP runs from 1.08 to
+1.32 V and 0 to 70 C.
 
 ```
-            vref (0.6 V)                          vdd 1.2 V
-              |                                      |
-   code[6:0] -> DAC (7 b, rhigh string) -- vset --> REGULATOR (5T OTA, gate drive, PMOS pass, bleed) --> vcore
-     ^                                                                               |
-     |            +------------------------------------------------------------------+
+            vref (0.6 V)                                                   vdd 1.2 V
+              |                                                               |
+   code[6:0] -> DAC (7 b, rhigh string) -- vdac --> GM_REF (V to I over rhigh,  -- vset --> REGULATOR (5T OTA, gate drive, PMOS pass,
+     ^                                             reference unit inverter)              sense unit inverter, bleed) --> vcore
+     |            +-------------------------------------------------------------------------------------------------------+
      |            |                          |                         |
   CAL_SAR <-- COMPARATOR <-- REPLICA (OTA on Cu/8, reset, step)   VCM_REF      LADDER
   (logic)      (StrongARM)        ^                                 |       in -> OTA0 + FDDTA1..5 -> out
@@ -22,112 +24,126 @@ every corner. The IP runs from 1.08 to 1.32 V and 0 to 70 C.
 
 ## Results
 
-The figures below are from `.ci/run` in a fresh clone of commit e4f901d (with the
+The figures below are from `.ci/run` in a fresh clone of commit 1288ade (with the
 specification's folder beside it), run on 2026-12-24: `signoff run
 signoff/arum_gyre.toml` with every analog block on transistors, the FDDTA taken from
 its extracted layout (capacitance only), the rest schematic and the logic
 co-simulated, and `signoff run signoff/fddta.toml` for the drawn FDDTA. The dynamic
 range and the model's cutoff come from the behavioural model; every other figure
 comes from ngspice on transistors. The run ended with `SIGNOFF PASS` for arum_gyre
-(every row met, the project's own rows too) and `SIGNOFF PASS` for the FDDTA, in
-764 s of wall time on 8 cores, and .ci/run printed 4,576 CPU-seconds. The pending
-list was empty. An earlier run of d11dd99 gave the same figures in 928 s and 5,654
-CPU-seconds; the difference in time is not explained. The commits after e4f901d change only
-documents.
+(26 of 26 rows met, the project's own rows among them, and 3 of 3 faults caught) and
+`SIGNOFF PASS` for the FDDTA, in 1,008 s of wall time on 8 cores, and .ci/run
+printed 5,818 CPU-seconds. The pending list was empty.
 
-| Corner | Code found | Rail of the last trial (V) | Rail after done (V) | Cutoff (Hz) | Gain at 25 Hz (dB) | Noise, whole circuit (uVrms) | Noise, ladder alone, schematic / extracted (uVrms) | Filter bench CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt_27C | 74 | 0.5754 | 0.5736 | 249.8 | -6.44 | 42.8 | 42.79 / 42.78 | 250 |
-| ss_0C | 120 | 0.6840 | 0.6821 | 240.9 | -5.89 | 38.9 | 37.99 / 37.98 | 258 |
-| ff_70C | 16 | 0.4381 | 0.4365 | 244.4 | -7.68 | 52.1 | 51.55 / 51.52 | 238 |
+| Corner | Code found | DAC voltage (mV) | Rail of the last trial (V) | Rail after done (V) | Cutoff (Hz) | Cutoff 20 K off the corner (Hz) | Gain at 25 Hz (dB) | Noise, whole circuit (uVrms) | Noise, ladder alone, extracted (uVrms) | Filter bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C | 59 | 134.6 | 0.5740 | 0.5744 | 251.5 | 257.6 at 7 C, 245.3 at 47 C | -6.44 | 42.6 | 42.78 | 298 |
+| ss_0C | 98 | 180.7 | 0.6829 | 0.6826 | 241.7 | 236.0 at 20 C | -5.89 | 38.8 | 37.98 | 288 |
+| ff_70C | 21 | 89.8 | 0.4364 | 0.4370 | 245.2 | 253.2 at 50 C | -7.68 | 52.0 | 51.52 | 293 |
 
-The rail of the last trial is the rail just before done, at the last trial's code,
-which differs from the final code when the last trial clears bit 0 (tt_27C, ff_70C).
-The whole-circuit noise comes from the filter bench's .noise at the code found, with
-the FDDTA extracted; ngspice has no periodic noise analysis, and the clocked parts
-are idle after done. The ladder-alone figures come from the ladder_noise bench with
-its rail trimmed to 250 Hz, extracted in the FDDTA's configuration (CI run) and
-schematic from `signoff sim signoff/fddta.toml ladder_noise --schematic` (an earlier
-run; the ladder's blocks are unchanged since).
+The DAC voltage is `vref x (55 + code) / 508` at the code found. The rail of the
+last trial is the rail just before done, at the last trial's code. The
+whole-circuit noise comes from the filter bench's .noise at the code found, with the
+FDDTA extracted; ngspice has no periodic noise analysis, and the clocked parts are
+idle after done. The ladder-alone figures come from the ladder_noise bench with its
+rail trimmed to 250 Hz, extracted, in the FDDTA's configuration.
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| main_typ | -6.44 dB, code 74 | -9 to -3 dB | typ bench, tt_27C |
+| main_typ | -6.44 dB, code 59 | -9 to -3 dB | typ bench, tt_27C |
 | main | -7.68 dB worst (ff_70C) | -9 to -3 dB | filter bench, three corners |
-| cutoff | 240.9 Hz lowest (ss_0C), 249.8 Hz highest (tt_27C) | 230 to 270 Hz | filter bench, three corners |
-| cutoff_mismatch | 246.7 to 254.6 Hz over the 8 samples (codes 72 to 76), none stopped | 230 to 270 Hz | filter bench, 8 samples at tt_27C |
-| atten500 | 29.2 dB worst (ff_70C) | 25 dB or more | filter bench, three corners |
+| cutoff | 241.7 Hz lowest (ss_0C), 251.5 Hz highest (tt_27C) | 230 to 270 Hz | filter bench, three corners |
+| cutoff_mismatch | 249.9 to 253.3 Hz over the 8 samples (codes 55 to 63), none stopped | 230 to 270 Hz | filter bench, 8 samples at tt_27C |
+| atten500 | 29.1 dB worst (ff_70C) | 25 dB or more | filter bench, three corners |
 | thd | -54.8 dB worst (ss_0C) | -40 dB or less | filter bench, three corners |
-| noise | 52.1 uVrms worst (ff_70C); 51.5 uVrms for the ladder alone | 60 uVrms or less | filter bench; ladder_noise, extracted |
+| noise | 52.0 uVrms worst (ff_70C); 51.5 uVrms for the ladder alone | 60 uVrms or less | filter bench; ladder_noise, extracted |
 | cal_time | 18.008 ms at every corner | 30 ms or less | filter bench, three corners |
-| power | 0.646 uW | 1 uW or less | filter bench, tt_27C |
+| power | 0.540 uW | 1 uW or less | filter bench, tt_27C |
 | dynamic_range | 58.4 dB worst (ss_0C), model | 46 dB or more | model bench, three corners |
 | model_agreement | 0.055% worst (tt_27C) | 3% or less | model bench, three corners |
-| regulator_pm | 51.4 deg worst (ss_0C, code 0, after done), with the ladder, vcm_ref, vcm_cal and the replica as the load | 45 deg or more | regulator bench, codes 0 and 127 |
-| startup | 0.38 ms worst (ss_0C), 0.08 ms at tt_27C, 0.07 ms at ff_70C | 1 ms or less | startup bench, three corners |
+| regulator_pm | 60.6 deg worst (ff_70C, code 0, after done), with the ladder, vcm_ref, vcm_cal and the replica as the load | 45 deg or more | regulator bench, codes 0 and 127 |
+| startup | 0.28 ms worst (ss_0C), 0.13 ms at tt_27C, 0.07 ms at ff_70C | 1 ms or less | startup bench, three corners |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | cal_logic bench |
 | setup_slow, setup_fast | 999.6 and 999.8 ns (the reset's 1,000 ns bound; the worst clocked path has about 15,000 ns) | 0 ns or more | cal_flow bench, routed layout |
 | hold_slow, hold_fast | 0.278 and 0.117 ns | 0 ns or more | cal_flow bench, routed layout |
 | route_violations | 0 | 0 | cal_flow bench |
-| cutoff_37C (own row) | 264.6 Hz at 37 C with the code found at 27 C | 230 to 270 Hz | filter bench, tt_27C |
-| trial_cm (own row) | 0.169 mV worst (ff_70C), 0.054 at tt_27C, 0.087 at ss_0C | 0.5 mV or less | filter bench, three corners |
+| gm_ref_pm (own row) | 72.4 deg worst (ff_70C, code 127) | 45 deg or more | gm_ref bench, codes 0 and 127 |
+| cutoff_37C (own row) | 248.2 Hz at 37 C with the code found at 27 C | 230 to 270 Hz | filter bench, tt_27C |
+| cutoff_drift (own row) | 236.0 Hz lowest (ss_0C at 20 C), 257.6 Hz highest (tt_27C at 7 C) | 230 to 270 Hz | filter bench, three corners, held at 20 K from the corner within 0 to 70 C |
+| compare_cm (own row) | 0.389 mV worst (tt_27C), 0.114 at ss_0C, 0.062 at ff_70C | 0.5 mV or less | filter bench, three corners, last two trials |
+| power_corners (own row) | 0.835 uW worst (ff_70C), 0.434 at ss_0C | 1 uW or less | filter bench, three corners |
+| trial_cm (own row) | 0.172 mV worst (ff_70C), 0.050 at tt_27C, 0.058 at ss_0C | 0.5 mV or less | filter bench, three corners |
 | FDDTA DRC, LVS | no violation; devices and ports match | clean | fddta configuration |
 
-Two stretch rows, which gate nothing, were printed: noise_stretch (45 uVrms) is
-missed at ff_70C (52.1), and dynamic_range_stretch (52 dB) is met (58.4 worst).
+Three stretch rows, which gate nothing, were printed: noise_stretch (45 uVrms) is
+missed at ff_70C (52.0), dynamic_range_stretch (52 dB) is met (58.4 worst), and the
+offset row, untrimmed and with no limit, gave the mean less and plus three sigma
+over the 8 samples as -2.53 and +3.83 mV (sample offsets -0.82 to +1.99 mV).
 
 The four planted faults were each caught in the same run: the comparator polarity
 slip in the logic (logic_bench), C3 drawn at C2's size (model_agreement), the
 regulator's dominant-pole capacitor returned to the mirror diode (regulator_pm) and
 the FDDTA's input pMOS sources drawn on vss (LVS).
 
+The cutoff now falls by 0.12 to 0.16 %/K with the code held: the slopes from the
+corner are -0.122 %/K to 7 C and -0.124 %/K to 47 C at tt_27C, -0.119 %/K at ss_0C and
+-0.162 %/K at ff_70C. With the rail held as a voltage the cutoff rose by about
+0.6 %/K (218.5 Hz at 7 C and 278.7 Hz at 47 C for code 74, filter bench on the tree
+of commit a10f917). The replica's gates sit within 0.39 mV of vcm at the compares of
+the last two trials at the three corners; over the 8 mismatch samples at tt_27C that
+figure reaches 0.09 to 0.87 mV, which the row, held at the corners, does not judge.
+The first trial, at code 64, ends 4.9 mV low at ff_70C, where it asks for half as
+much current again as the corner needs.
+
 The calibration in the filter and typ benches drives the clock pin for its first
 four cycles and then clocks the logic from a digital source, because each edge of
 the pin cost about 20 time steps of the whole circuit (see the integration note).
 An earlier comparison found the same code and the same gain to 0.0001 dB as the
-pin-clocked transient (`make typ-pin`, 935 CPU-s against 367); it was not rerun on
-e4f901d.
-
-The filter bench also prints how far the replica's floating gates move in the first
-40 us of each ramp (trial_cm_drift_mv, no row): 0.047 mV at tt_27C, 0.094 at ss_0C
-and 0.496 at ff_70C. The ff_70C figure is trial 1 at code 64, where the gates' own
-tunnelling drift is fastest; the step string's relaxation that once moved them by up
-to 4.6 mV (review table, L13) is gone.
+pin-clocked transient (`make typ-pin`); it was not rerun with the current reference.
 
 These caveats stand, each written down in the design notes:
 
 - The model's dynamic range comes from its own THD against amplitude and its own
   noise, which agree with the transistor ladder within 0.4 dB and 4%.
-- Full-scale code steps (64 to 127, 127 to 0) settle to 0.1 LSB in up to 416 us
-  with the real load, more than the 305 us settle phase, though the calibration's
-  own steps are 32 codes at most (regulator note). The trial_cm row covers the
-  calibration's own steps in the whole circuit.
-- The power at ff_70C is 1.019 uW. The specification limits power at typical only
-  (0.646 uW). At ff_70C the replica's reference strings draw 174 nA from vref
-  (replica_ramp bench), 0.23 uW counted at vdd; the rest is not broken down.
 - The passband gain at ff_70C (-7.68 dB) moves by about 0.11 dB for each mV of vcm
   (filter bench runs with vcm_cal versions that loaded vcm by 7 and 14 mV gave -6.92
-  and -6.20 dB); vcm now sits within 0.35 mV of vcm_ref's own level at every corner
-  (vcm_cal_done bench).
+  and -6.20 dB); vcm sits within 0.35 mV of vcm_ref's own level at the calibrated
+  rails (vcm_cal_done bench). Every bench feeds the input around an ideal copy of
+  vcm; the input's common-mode and DC tolerances are not yet stated.
+- The cutoff at ss_0C calibrates 3.3 % low (241.7 Hz), which leaves 6 Hz of margin at
+  20 C with the code held (236.0 Hz).
+- Done switches off vcm_cal and the replica's reference divider; vcm dips by about
+  15 mV and is back within 1.2 mV after 0.5 ms (typical transient, datasheet).
 
-## Rail window
+## Code range
 
-The specification sets the filter rail between 0.2 and 0.5 V. This design uses
-0.40 to 0.70 V (vcore = 0.40 V + code x 2.362 mV, 7 bits), a departure from the
+The code sets the current of a unit inverter, `Iref = vdac / Rv`, with
+`vdac = vref x (55 + code) / 508` (65.0 to 215.0 mV) and `Rv` an rhigh resistor of
+22.9 MOhm at tt_27C. The current that a corner needs hardly depends on the
+transistors' thresholds, so the code's range covers the resistor's and the
+capacitors' corners and the temperature. Found by the calibration in the CI run
+above:
+
+| Corner | Code | vdac (mV) | Iref (nA) | Rail after done (V) | Codes below | Codes above | One code, share of Iref |
+|---|---|---|---|---|---|---|---|
+| ff_70C (res and cap bcs) | 21 | 89.8 | 5.8 | 0.4370 | 21 | 106 | 1.3 % |
+| tt_27C | 59 | 134.6 | 5.9 | 0.5744 | 59 | 68 | 0.88 % |
+| ss_0C (res and cap wcs) | 98 | 180.7 | 5.9 | 0.6826 | 98 | 29 | 0.65 % |
+
+The three corners sit 21 codes above code 0 (28 % of Iref at ff_70C) and 29 codes
+below code 127 (19 % of Iref at ss_0C). The eight mismatch samples at tt_27C spread
+over codes 55 to 63. Iref comes from the gm_ref bench at codes 0 and 127 (vr over a
+copy of `Rv`), interpolated linearly in vdac (regulator note). Over codes 0 to 127
+the rail reaches 0.504 to 0.627 V at tt_27C, 0.593 to 0.700 V at ss_0C and 0.400 to
+0.553 V at ff_70C (regulator_dc bench, regulator note).
+
+The specification sets the filter rail between 0.2 and 0.5 V. The rail that each
+corner calibrates to lies between 0.44 and 0.68 V, a departure from the
 specification. The unit inverters are sized so that ff_70C calibrates at 0.40 V or
 more, because below that the replica's large-signal error spreads and the OTA gain
-falls. With the unit now used (nMOS 2 x 0.6/120 um, pMOS 3/18 um), the one-OTA rail
-sweep (`make ota-sweep`, schematic) needs these rails for the Gm that each
-corner's capacitors call for:
-
-| Corner | Gm needed | Rail (V) |
-|---|---|---|
-| ff_70C (capacitors 0.9 x) | 216 nS | 0.435 |
-| tt_27C | 240 nS | 0.572 |
-| ss_0C (capacitors 1.1 x) | 264 nS | 0.685 |
-
-The span is 0.25 V, so no window that starts at 0.2 V or ends at 0.5 V can hold both
-ends. The window leaves about 15 codes below ff_70C and 6 above ss_0C.
+falls (one-OTA rail sweep, `make ota-sweep`, schematic: ff_70C needs 0.435 V,
+tt_27C 0.572 V and ss_0C 0.685 V for the Gm that each corner's capacitors call for),
+and a span of 0.25 V does not fit a window that starts at 0.2 V or ends at 0.5 V.
 
 ## Model
 
@@ -163,6 +179,11 @@ measurement code's pytest tests, then `signoff run` on every configuration in
 `signoff/`. `signoff` is a tool the project needs but does not contain. Only its
 last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN` means that every failing
 item is listed in `signoff/pending`, which CI prints at the end of its run.
+
+Keep the project under a path without capital letters. ngspice lowercases the paths
+in a deck's model cards, and the deck benches (startup, cal_sar_cosim, typ_pin) take
+the logic from the project's absolute path; the filter and typ benches pass relative
+paths and stop before a run if a path would change.
 
 Other targets: `make ac CORNER=ss_0C` (the calibrated response at one corner),
 `make layout` (the FDDTA's GDS in `build/layout/`), `make model` (the model bench at
