@@ -4,7 +4,7 @@
 
 * power switch, open after done
 * One switch feeds both strings, so its drop scales every tap alike and the step
-* keeps its ratio to the reset. 10u x 0.13u with the bulk on vref: about 0.1 mV at ss_0C.
+* keeps its ratio to the reset. 10u x 0.13u with the bulk on vref: 0.16 mV at ss_0C.
 xmsw top done vref vref sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * two strings from the switch, 118 nA at tt and 174 nA at ff_70C (bcs, 70 C)
