@@ -30,8 +30,7 @@ xm4 oa dd vss vss sg13_lv_nmos w=0.5u l=100u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * 1u x 4u: Vgs lifts oa clear of the load mirror's knee at ff_70C code 0, and stays
 * low enough at ss_0C code 127 for the tail's headroom
 xmx dm oa vr vss sg13_lv_nmos w=0.5u l=20u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* 22.9 MOhm at tt_27C, ten runs of 700 um: 5.9 nA at code 59
-xrv vr vss vss rhigh w=0.5u l=700u b=9
+xrv vr vss gm_ref_rv
 
 * dominant pole at oa, 1 pF: about 7 kHz of loop bandwidth
 xcc oa vss cap_cmim w=26u l=26u
@@ -52,3 +51,9 @@ xwvr vr vss cparasitic c=10f
 xwvtop vtop vss cparasitic c=10f
 
 .ends gm_ref_core
+
+* Rv alone, so that a bench can hold a copy of it
+.subckt gm_ref_rv a vss
+* 22.9 MOhm at tt_27C, ten runs of 700 um: 5.9 nA at code 59
+xr a vss vss rhigh w=0.5u l=700u b=9
+.ends gm_ref_rv

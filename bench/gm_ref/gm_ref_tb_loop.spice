@@ -28,7 +28,7 @@ xwvset vset 0 cparasitic c=20f
 
 * a copy of the resistor, for Iref = v(vr) / rv
 vrcopy rcopy 0 0.1
-xrcopy rcopy 0 0 rhigh w=0.5u l=700u b=9
+xrcopy rcopy 0 gm_ref_rv
 
 .control
 op

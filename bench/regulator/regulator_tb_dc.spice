@@ -111,7 +111,7 @@ xunit unit 0 0 rhigh w=0.5u l=77u b=3
 
 * a copy of gm_ref's resistor, for Iref = v(vr) / rv
 vrcopy rcopy 0 0.1
-xrcopy rcopy 0 0 rhigh w=0.5u l=700u b=9
+xrcopy rcopy 0 gm_ref_rv
 
 .control
 * levels and currents at the end of each code, from the transient
