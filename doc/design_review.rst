@@ -325,7 +325,8 @@ that is not written yet is named as such, and its item stands in the pending lis
      - The code sets a current: gm_ref turns the DAC's voltage into ``Iref`` over
        an rhigh resistor and passes it through a diode-connected unit inverter,
        and the regulator holds a second such inverter on the rail at the same
-       switching point (regulator note). The cutoff now moves by -0.12 to -0.16 %/K.
+       switching point (regulator note). The cutoff now moves by -0.12 to -0.16 %/K
+       (CI run of 1288ade, FDDTA extracted, the rest schematic).
      - cutoff_drift row (the held circuit 20 K below and above the corner within
        0 to 70 C); cutoff_37C row
    * - S5
@@ -338,7 +339,8 @@ that is not written yet is named as such, and its item stands in the pending lis
        nearer the final rail, and trial 1 at ff_70C ends 4.9 mV low. The row
        holds the last two trials, which decide bits 1 and 0. Over the eight
        mismatch samples at tt_27C the last two trials reach 0.09 to 0.87 mV, which
-       the row, held at the corners, does not judge.
+       the row, held at the corners, does not judge (CI run of 1288ade, FDDTA
+       extracted, the rest schematic).
      - compare_cm row at every corner
    * - S6
      - The offset row read a circuit with no mismatch, so its figure was zero by
@@ -356,7 +358,8 @@ that is not written yet is named as such, and its item stands in the pending lis
      - The replica as built returns the input gates' tunnelling current through
        120 um of minimum-length pMOS overlap on each gate (gate tunnelling note),
        which the changed plan did not describe. The whole circuit gives 0.06 to
-       0.39 mV in the last two trials at the three corners.
+       0.39 mV in the last two trials at the three corners (CI run of 1288ade,
+       FDDTA extracted, the rest schematic).
      - compare_cm row; compare_cm_errors_mv of the filter bench
    * - G2
      - The sense inverter's switching point follows the rail with a gain of 0.62
@@ -366,7 +369,9 @@ that is not written yet is named as such, and its item stands in the pending lis
      - No change was needed: with the sense inverter and the real load the worst
        margin is 60.6 degrees (ff_70C, code 0, after done), and ss_0C at code 0
        gives 76.3 degrees, because that code now asks for 2.1 nA a unit and the
-       core draws 159 nA (regulator note).
+       core draws 159 nA (regulator bench in the CI run of 1288ade and
+       regulator_dc bench on the tree of c4a242e, schematic with the FDDTA
+       extracted; regulator note).
      - regulator_pm row at codes 0 and 127; fault regulator_rc_on_mirror_diode
    * - G3
      - The voltage-to-current OTA's output must sit at vdac plus the follower's
@@ -377,21 +382,25 @@ that is not written yet is named as such, and its item stands in the pending lis
      - Held: a 1 x 4 um follower left the output at 92 mV, 14 dB of loop gain and
        5 % of Iref in error at ff_70C, code 0. The follower is 0.5 x 20 um and the
        input pair 2 x 20 um with its bulk on vdd, which leave at least 151 mV at
-       both ends.
+       both ends (gm_ref bench, schematic, before and after the change on the
+       tree of 7aebb76).
      - gm_ref bench (window_mv, vr_error_mv); gm_ref_pm row
    * - G4
      - A switch that powers the reference divider down after done drops enough
        to change the step against the reset if each string has its own.
      - minor
      - One pMOS of 10 x 0.13 um, bulk on vref, feeds both strings, so its drop
-       scales every tap alike. The calibrated codes at ss_0C and ff_70C were the
-       same with and without it (98 and 21).
+       scales every tap alike; it drops 0.16 mV at ss_0C (one-block run). The
+       calibrated codes at ss_0C and ff_70C were the same with and without it (98
+       and 21, filter bench with signoff sim before and after the switch, FDDTA
+       extracted, the rest schematic).
      - cutoff rows; power_corners row
    * - G5
      - The plan gave no stability row for the voltage-to-current loop.
      - minor
      - A loop bench opens it between vr and the OTA's input: 72.4 to 78.7
-       degrees at codes 0 and 127 at the three corners.
+       degrees at codes 0 and 127 at the three corners (CI run of 1288ade,
+       schematic).
      - gm_ref_pm row
    * - G6
      - vset is fed through 1/gm of the reference nMOS, 12 to 22 MOhm, so it
@@ -400,5 +409,6 @@ that is not written yet is named as such, and its item stands in the pending lis
      - minor
      - Measured with the DAC, gm_ref, the regulator and the core: the search's
        largest step settles to 0.1 mV within 261 us at ss_0C, inside the 305 us
-       settle phase, and the full-scale steps within 300 us.
+       settle phase, and the full-scale steps within 300 us (regulator_startup
+       bench on the tree of c4a242e, schematic with the FDDTA extracted).
      - regulator_startup bench; trial_cm and compare_cm rows
