@@ -33,8 +33,10 @@ range and the model's cutoff come from the behavioural model; every other figure
 comes from ngspice on transistors. The run ended with `SIGNOFF PASS` for arum_gyre
 (26 of 26 rows met, the project's own rows among them, and 3 of 3 faults caught) and
 `SIGNOFF PASS` for the FDDTA, in 1,008 s of wall time on 8 cores, and .ci/run
-printed 5,818 CPU-seconds. The pending list was empty. The commits after 1288ade
-change only documents and one comment of a netlist.
+printed 5,818 CPU-seconds. The pending list was empty. A second `.ci/run` in a fresh
+clone of 2caf1c0, after gm_ref's resistor moved into a subcircuit of its own and
+documents changed, gave the same figures for every row in 1,047 s and 5,969
+CPU-seconds.
 
 | Corner | Code found | DAC voltage (mV) | Rail of the last trial (V) | Rail after done (V) | Cutoff (Hz) | Cutoff 20 K off the corner (Hz) | Gain at 25 Hz (dB) | Noise, whole circuit (uVrms) | Noise, ladder alone, extracted (uVrms) | Filter bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
