@@ -17,19 +17,28 @@ WIRE_F = 20e-15
 LOAD_F = 2e-12
 SOURCE_OHMS = 100e3
 
-NODES = 6
-OUTPUT = 5
+# input divider, R1 a side in series and R2 across the gates, from the drawn rhigh
+DIVIDER_OHMS = (2.0e6, 5.0e6)
 
-# Ports of each block as (node, orientation): node 0 is the input pin. An FDDTA's
-# ports are (pp, pn), (np, nn) and its output, so x1 reads v1 reversed.
-STRUCTURE = (
-    ("ota", ((0, +1), (1, +1))),
+NODES = 7
+OUTPUT = 5
+GATES = 6
+LADDER = [1, 2, 3, 4, 5]
+
+# Ports of each block as (node, orientation): node 0 is the input pin and node 6 the
+# input FDDTA's gates. An FDDTA's ports are (pp, pn), (np, nn) and its output, so x0
+# reads the gates reversed on its second port and x1 reads v1 reversed.
+GYRATORS = (
     ("fddta", ((1, -1), (2, +1), (1, +1))),
     ("fddta", ((1, +1), (3, +1), (2, +1))),
     ("fddta", ((2, +1), (4, +1), (3, +1))),
     ("fddta", ((3, +1), (5, +1), (4, +1))),
     ("fddta", ((4, +1), (5, +1), (5, +1))),
 )
+STRUCTURE = (("fddta", ((GATES, +1), (GATES, -1), (1, +1))),) + GYRATORS
+
+# one OTA straight on the input pin, without the divider, for checks of the equations
+SINGLE_INPUT = (("ota", ((0, +1), (1, +1))),) + GYRATORS
 
 # forward paths that carry the cubic term: (output port, input port) of each block
 FORWARD = {"ota": ((1, 0),), "fddta": ((2, 0), (2, 1))}
@@ -147,6 +156,8 @@ class Parameters:
     wire: float = WIRE_F
     load: float = LOAD_F
     source_ohms: float = SOURCE_OHMS
+    divider_ohms: tuple = DIVIDER_OHMS
+    structure: tuple = STRUCTURE
     cubic: tuple = (0.0, 0.0, 0.0, 0.0)
     common_square: tuple = (0.0, 0.0)
     output_noise: object = None
@@ -159,16 +170,19 @@ class Ladder:
     """The ladder's equations at one corner.
 
     With differential node voltages v1 to v5, the input pin v0 and floating node
-    capacitors C1 to C5, the ladder obeys
+    capacitors C1 to C5, the input FDDTA's gates sit at vg = k v0 with
+    k = R2 / (R2 + 2 R1), and the ladder obeys
 
-        2 C1 dv1/dt = Gm (v0 - v1 - v2) - 3 Go v1
+        2 C1 dv1/dt = Gm (2 vg - v1 - v2) - 4 Go v1
         2 C2 dv2/dt = Gm (v1 - v3)      - 2 Go v2
         2 C3 dv3/dt = Gm (v2 - v4)      - 2 Go v3
         2 C4 dv4/dt = Gm (v3 - v5)      - 2 Go v4
         2 C5 dv5/dt = Gm (v4 - v5)      - 2 Go v5,     vout = v5
 
-    Here every block enters by its measured differential admittance Y = G + s C (currents
-    into the block), so each node also carries the blocks' own capacitance, their input
+    Here every block enters by its measured differential admittance Y = G + s C (the
+    current into the p side less that into the n side, per volt between them), so the
+    divider stamps 1/R1 between the pin and the gates and 2/R2 across the gates, and
+    each node also carries the blocks' own capacitance, their input
     conductance and the small cross terms. Each OTA adds G3 u^3 to its forward current,
     with u its own differential input, and the smaller third-order terms in u and its
     output voltage.
@@ -182,6 +196,7 @@ class Ladder:
     def __init__(self, parameters):
         self.parameters = parameters
         p = parameters
+        self.structure = p.structure
         self.blocks = {"ota": block(p.ota), "fddta": block(p.fddta)}
         if self.blocks["ota"].ports != 2 or self.blocks["fddta"].ports != 3:
             raise ModelError("the OTA needs two ports and the FDDTA three")
@@ -199,7 +214,7 @@ class Ladder:
         common_jacobian = np.zeros((NODES, NODES))
 
         # stamp each block's admittance, at its ports' common mode, onto its nodes
-        for kind, ports in STRUCTURE:
+        for kind, ports in self.structure:
             offsets = [self.common_mode[node] for node, _ in ports]
             admittance = self.blocks[kind].at(offsets)
             for i, (node_i, sign_i) in enumerate(ports):
@@ -229,14 +244,26 @@ class Ladder:
                 self.common_sources.append((ports[out_port][0], ports[in_port][0]))
         self.common_jacobian = common_jacobian
         self.common_signal = any(p.common_square) and bool(self.modulated)
-        if self.common_signal and len(self.modulated) != len(STRUCTURE):
+        if self.common_signal and len(self.modulated) != len(self.structure):
             raise ModelError("the common-mode signal path needs every block tabulated")
 
         # node capacitors, wire loads and the output load, per side
-        self.device_capacitance = np.diag(self.capacitance)[1:].copy()
+        self.device_capacitance = np.diag(self.capacitance)[LADDER].copy()
         for k, drawn in enumerate(p.drawn, start=1):
             self.capacitance[k, k] += 2 * drawn + p.wire
         self.capacitance[OUTPUT, OUTPUT] += p.load
+
+        # input divider, when the gates are in use
+        self.resistors = []
+        if any(node == GATES for _, ports in self.structure for node, _ in ports):
+            series, shunt = p.divider_ohms
+            if not (series > 0 and shunt > 0):
+                raise ModelError("the input divider needs both resistors above zero")
+            self.capacitance[GATES, GATES] += p.wire
+            self._stamp(0, GATES, 1 / series)
+            self._stamp(GATES, None, 2 / shunt)
+        else:
+            self.conductance[GATES, GATES] = 1.0
 
         # source resistance, one per side
         self.ideal_source = p.source_ohms == 0
@@ -244,25 +271,36 @@ class Ladder:
             self.conductance[0, 0] += 1 / p.source_ohms
             self.drive[0] = 1 / p.source_ohms
 
+    def _stamp(self, node_a, node_b, conductance):
+        """A resistor's conductance between two nodes, or from one node across its own sides."""
+        self.conductance[node_a, node_a] += conductance
+        if node_b is not None:
+            self.conductance[node_b, node_b] += conductance
+            self.conductance[node_a, node_b] -= conductance
+            self.conductance[node_b, node_a] -= conductance
+        self.resistors.append((node_a, node_b, conductance))
+
     def _common_mode(self):
         """Each node's common mode against vcm, where the blocks' common-mode currents balance.
 
-        The input pin sits at vcm through the source, so only nodes 1 to 5 move.
+        The input pin and the gates sit at vcm through the source and the divider, which
+        carry no common-mode current, so only nodes 1 to 5 move.
         """
         if not all(b.tabulated for b in self.blocks.values()):
             return np.zeros(NODES)
 
         # solve in mV and nA, where the conductances are of order one
         def residual(moved):
-            offsets = np.concatenate(([0.0], moved * 1e-3))
+            offsets = np.zeros(NODES)
+            offsets[LADDER] = moved * 1e-3
             total = np.zeros(NODES)
-            for kind, ports in STRUCTURE:
+            for kind, ports in self.structure:
                 currents = self.blocks[kind].common_current([offsets[node] for node, _ in ports])
                 for (node, _), current in zip(ports, currents):
                     total[node] += current
-            return total[1:] * 1e9
+            return total[LADDER] * 1e9
 
-        solution = optimize.root(residual, np.zeros(NODES - 1), method="hybr", options={"xtol": 1e-12})
+        solution = optimize.root(residual, np.zeros(len(LADDER)), method="hybr", options={"xtol": 1e-12})
         if not np.all(np.isfinite(solution.x)) or np.max(np.abs(residual(solution.x))) > 1e-6:
             raise ModelError("the ladder's common-mode operating point did not converge")
         moved = solution.x * 1e-3
@@ -271,11 +309,13 @@ class Ladder:
         if largest > reach:
             raise ModelError(f"a node's common mode moves {largest * 1e3:.1f} mV, beyond the tabulated "
                              f"{reach * 1e3:.1f} mV")
-        return np.concatenate(([0.0], moved))
+        offsets = np.zeros(NODES)
+        offsets[LADDER] = moved
+        return offsets
 
     def node_capacitance(self):
         """C_k of each node as in 2 C_k dv_k/dt, drawn, devices and wires together."""
-        return np.diag(self.capacitance)[1:] / 2
+        return np.diag(self.capacitance)[LADDER] / 2
 
     def _solve(self, s, source, injection):
         matrix = s * self.capacitance + self.conductance
@@ -292,10 +332,12 @@ class Ladder:
         zero = np.zeros(NODES)
         return np.array([self._solve(2j * math.pi * f, 1.0, zero)[OUTPUT] for f in np.atleast_1d(frequency)])
 
-    def transimpedance(self, frequency, node):
-        """Output voltage per differential current injected into a node."""
+    def transimpedance(self, frequency, node, back=None):
+        """Output voltage per differential current injected into a node, and drawn from back if given."""
         injection = np.zeros(NODES)
         injection[node] = 1.0
+        if back is not None:
+            injection[back] -= 1.0
         return np.array([self._solve(2j * math.pi * f, 0.0, injection)[OUTPUT] for f in np.atleast_1d(frequency)])
 
     def input_noise_density(self, frequency):
@@ -315,11 +357,16 @@ class Ladder:
             power += count * density * transfer[node]
 
         # thermal noise of the two source resistors, as a differential current into v0
+        kelvin = p.temperature_c + 273.15
         if not self.ideal_source:
-            kelvin = p.temperature_c + 273.15
             if 0 not in transfer:
                 transfer[0] = np.abs(self.transimpedance(frequency, 0)) ** 2
             power += 8 * BOLTZMANN * kelvin / p.source_ohms * transfer[0]
+
+        # thermal noise of the divider, 8 k T over each stamped conductance
+        for node_a, node_b, conductance in self.resistors:
+            path = np.abs(self.transimpedance(frequency, node_a, node_b)) ** 2
+            power += 8 * BOLTZMANN * kelvin * conductance * path
         return np.sqrt(power) / np.abs(self.response(frequency))
 
     def harmonics(self, amplitude, frequency, count=15, samples=128, tolerance=1e-12, iterations=100):
@@ -371,7 +418,8 @@ class Ladder:
             for out_node, in_node in self.common_sources:
                 sources[:, out_node] += square_in * waves[:, in_node] ** 2 + square_out * waves[:, out_node] ** 2
             common = np.zeros_like(waves)
-            common[:, 1:] = np.linalg.solve(self.common_jacobian[1:, 1:], -sources[:, 1:].T).T
+            common[:, LADDER] = np.linalg.solve(self.common_jacobian[np.ix_(LADDER, LADDER)],
+                                                -sources[:, LADDER].T).T
             for ports, slopes in self.modulated:
                 voltages = np.array([sign * waves[:, node] for node, sign in ports])
                 for p, (node_p, _) in enumerate(ports):

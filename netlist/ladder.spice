@@ -2,8 +2,23 @@
 
 .subckt ladder in_p in_n out_p out_n vcore vss
 
-* input transconductor, vin onto node 1
-x0 in_p in_n v1p v1n vcore vss ota
+* input attenuator and transconductor, vin onto node 1
+* The unit inverter's pMOS runs in weak inversion and its nMOS near strong inversion,
+* so its gm is odd in the gate voltage to first order. With the input straight on the
+* gates, 20 mV of DC differential input turned its third-order term into a second
+* harmonic (-39.3 dB THD at ss_0C). A differential divider k = R2 / (R2 + 2 R1) = 5/9
+* drops the swing at the gates, and an FDDTA with both OTAs on the gates doubles Gm:
+* the x0 distortion falls by k^2, the passband gain sits 0.9 dB above the old one,
+* which centres the gain's spread under an input common mode 10 mV off vcm.
+* The divider passes the common mode unchanged: no common-mode current flows.
+* R1 2.0 MOhm a side (4 segments of 154 um): 9 MOhm differential across the input loads a
+* 100 kOhm a side source by 2.2%, and the gates' tunnelling current drops tens of uV.
+* R2 5.0 MOhm (10 segments of the same 154 um, so the ratio holds over corners)
+xr1p in_p g_p vss rhigh w=0.5u l=154u b=3
+xr1n in_n g_n vss rhigh w=0.5u l=154u b=3
+xr2 g_p g_n vss rhigh w=0.5u l=154u b=9
+* both OTAs read g_p - g_n, so out = 2 Gm (g_p - g_n)
+x0 g_p g_n g_n g_p v1p v1n vcore vss fddta
 
 * gyrator ladder, one fddta a node
 x1 v1n v1p v2p v2n v1p v1n vcore vss fddta
@@ -36,6 +51,8 @@ xc5a out_p out_n cap_cmim w=120.83u l=120.83u
 xc5b out_n out_p cap_cmim w=120.83u l=120.83u
 
 * wire loads, about 200 um of routing a node side
+xw0p g_p vss cparasitic c=20f
+xw0n g_n vss cparasitic c=20f
 xw1p v1p vss cparasitic c=20f
 xw1n v1n vss cparasitic c=20f
 xw2p v2p vss cparasitic c=20f

@@ -10,7 +10,7 @@ from scipy import optimize
 
 from measure import figures, raw
 from model import fit, ngspice
-from model.ladder import PROTOTYPE, Admittance, Block, Ladder, ModelError, Parameters
+from model.ladder import BOLTZMANN, DIVIDER_OHMS, PROTOTYPE, SINGLE_INPUT, Admittance, Block, Ladder, ModelError, Parameters
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "model"))
 import model_tb  # noqa: E402
@@ -21,12 +21,12 @@ UNIT = GM / (2 * math.pi * CUTOFF)
 FREQUENCY = np.logspace(0, 3, 3001)
 
 
-def ideal_ladder(cubic=(0.0, 0.0, 0.0, 0.0), go=0.0, noise=None):
+def ideal_ladder(cubic=(0.0, 0.0, 0.0, 0.0), go=0.0, noise=None, structure=SINGLE_INPUT):
     ota = Admittance([[0, 0], [-GM, go]], np.zeros((2, 2)))
     fddta = Admittance([[0, 0, 0], [0, 0, 0], [-GM, GM, 2 * go]], np.zeros((3, 3)))
     drawn = tuple(g * UNIT / 2 for g in PROTOTYPE)
     return Ladder(Parameters(ota=ota, fddta=fddta, drawn=drawn, wire=0.0, load=0.0, source_ohms=0.0,
-                             cubic=cubic, output_noise=noise))
+                             structure=structure, cubic=cubic, output_noise=noise))
 
 
 def static_map(x, ratio):
@@ -75,7 +75,8 @@ def test_output_conductance_lowers_the_gain_and_cutoff():
 def test_node_capacitance_adds_drawn_wire_and_devices():
     ota = Admittance([[0, 0], [-GM, 0]], [[1e-12, 0], [0, 2e-12]])
     fddta = Admittance([[0, 0, 0], [0, 0, 0], [-GM, GM, 0]], np.diag([3e-12, 5e-12, 7e-12]))
-    ladder = Ladder(Parameters(ota=ota, fddta=fddta, drawn=(10e-12,) * 5, wire=1e-12, load=4e-12, source_ohms=0.0))
+    ladder = Ladder(Parameters(ota=ota, fddta=fddta, drawn=(10e-12,) * 5, wire=1e-12, load=4e-12, source_ohms=0.0,
+                               structure=SINGLE_INPUT))
     # node 1: OTA output, fddta1 output and port a, fddta2 port a
     assert ladder.node_capacitance()[0] == pytest.approx((2 * 10e-12 + 1e-12 + 2e-12 + 7e-12 + 3e-12 + 3e-12) / 2)
     # node 5: fddta4 port b, fddta5 port b and output, the load
@@ -135,6 +136,33 @@ def test_noise_of_two_otas_on_a_node_adds_in_power():
     one = ladder.input_noise_density([10.0])[0]
     ladder.noise_nodes = [("output", 1, 2)]
     assert ladder.input_noise_density([10.0])[0] == pytest.approx(math.sqrt(2) * one, rel=1e-9)
+
+
+def divider_gain():
+    series, shunt = DIVIDER_OHMS
+    return shunt / (shunt + 2 * series)
+
+
+def test_divider_scales_the_prototype_gain_and_keeps_its_cutoff():
+    print("model: input divider and a doubled input FDDTA on the prototype")
+    single = ideal_ladder()
+    divided = Ladder(Parameters(ota=single.parameters.ota, fddta=single.parameters.fddta, drawn=single.parameters.drawn,
+                                wire=0.0, load=0.0, source_ohms=0.0))
+    assert abs(divided.response([1e-3])[0]) == pytest.approx(divider_gain(), rel=1e-9)
+    assert figures.cutoff_hz(FREQUENCY, divided.response(FREQUENCY)) == pytest.approx(
+        figures.cutoff_hz(FREQUENCY, single.response(FREQUENCY)), rel=1e-6)
+
+
+def test_divider_noise_is_its_thevenin_resistance_over_the_gain():
+    series, shunt = DIVIDER_OHMS
+    single = ideal_ladder()
+    divided = Ladder(Parameters(ota=single.parameters.ota, fddta=single.parameters.fddta, drawn=single.parameters.drawn,
+                                wire=0.0, load=0.0, source_ohms=0.0, output_noise=lambda f: np.zeros(np.shape(f)),
+                                temperature_c=27.0))
+    divided.noise_nodes = []
+    thevenin = 1 / (1 / shunt + 1 / (2 * series))
+    expected = math.sqrt(4 * BOLTZMANN * 300.15 * thevenin) / divider_gain()
+    assert divided.input_noise_density([10.0])[0] == pytest.approx(expected, rel=1e-6)
 
 
 def test_missing_noise_fails():
@@ -244,7 +272,7 @@ def test_common_mode_of_one_node_balances_its_currents():
     fddta_base = Admittance([[0, 0, 0], [0, 0, 0], [-GM, GM, 4e-9]], np.zeros((3, 3)))
     fddta = Block(fddta_base, 3e-3, (fddta_base,) * 3, (fddta_base,) * 3, np.zeros(3),
                   (np.zeros(3), np.zeros(3), [0, 0, 2e-6 * 3e-3]), (np.zeros(3), np.zeros(3), [0, 0, -2e-6 * 3e-3]))
-    ladder = Ladder(Parameters(ota=ota, fddta=fddta, source_ohms=0.0))
+    ladder = Ladder(Parameters(ota=ota, fddta=fddta, source_ohms=0.0, structure=SINGLE_INPUT))
     # node 1 holds the OTA's output (1 nA + 1 uS c) and fddta1's output (2 uS c)
     assert ladder.common_mode[1] == pytest.approx(-1e-9 / 3e-6, rel=1e-6)
     assert ladder.common_mode[2] == pytest.approx(0.0, abs=1e-12)

@@ -27,6 +27,8 @@ PIN_CYCLES = 4
 SETTLE_TIME = 3e-3
 WARM_KELVIN = 10.0
 DRIFT_KELVIN = 20.0
+CM_OFFSETS = (-10e-3, 10e-3)
+DC_INPUT = 20e-3
 
 
 def environment():
@@ -38,10 +40,14 @@ def environment():
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
 
 
-def circuit(header, netlist, vdd, vref, ramp=False, tone_start=0.0):
+def circuit(header, netlist, vdd, vref, ramp=False, tone_start=0.0, cm_offset=0.0, dc_input=0.0, vref_delay=0.0):
     # keep the IP instance first and unchanged in both decks, so a mismatch sample
     # draws the same devices in each
     codes = " ".join(f"code{k}" for k in range(7))
+    if vref_delay:
+        reference = f"pwl(0 0 {vref_delay:.6e} 0 {vref_delay + RAMP:.6e} {vref})"
+    else:
+        reference = f"pwl(0 0 {RAMP} {vref})" if ramp else vref
     return f"""\
 .include {header}
 .include {netlist}
@@ -52,14 +58,16 @@ xdut vdd 0 vref clk rst_n in_p in_n out_p out_n vcm done {codes} arum_gyre
 
 * supplies
 vdd vdd 0 {f"pwl(0 0 {RAMP} {vdd})" if ramp else vdd}
-vref vref_src 0 {f"pwl(0 0 {RAMP} {vref})" if ramp else vref}
+vref vref_src 0 {reference}
 rvref vref_src vref 100
 
 * input around vcm through 100 kOhm a side
 * The source senses vcm without loading it, as a preceding stage's common-mode loop
-* would; its return current must not flow through vcm_ref.
-vsig sig 0 dc 0 ac 1 sin(0 {TONE_PEAK} {TONE_HZ} {tone_start})
-ecm cm_src 0 vcm 0 1
+* would; its return current must not flow through vcm_ref. vcmoff moves its common
+* mode off vcm, and vsig's DC term puts a DC differential input under the tone.
+vsig sig 0 dc {dc_input:g} ac 1 sin({dc_input:g} {TONE_PEAK} {TONE_HZ} {tone_start})
+ecm cm_ref 0 vcm 0 1
+vcmoff cm_src cm_ref dc {cm_offset:g}
 esp sp cm_src sig 0 0.5
 esn sn cm_src sig 0 -0.5
 rsp sp in_p 100k
@@ -80,7 +88,7 @@ def clock_edges(path, stop):
     path.write_text("\n".join(lines) + "\n")
 
 
-def clocked_logic(vdd, logic_vvp, clock):
+def clocked_logic(vdd, logic_vvp, clock, release=RESET_RELEASE):
     """The co-simulated logic's model, its clock and its reset, for a calibrating deck."""
     return f""".model cal_sar_logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"]
 
@@ -92,8 +100,8 @@ rclk clk_src clk 1k
 .model bench_clock d_source input_file="{clock}"
 .model clock_merge d_or
 
-* reset released 50 us after the ramp
-vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 5e-9:.6e} {vdd})
+* reset released
+vrst rst_src 0 pwl(0 0 {release:.6e} 0 {release + 5e-9:.6e} {vdd})
 rrst rst_src rst_n 1k"""
 
 
@@ -121,16 +129,17 @@ def clocked_cells(folder, netlist, stop):
     return clocked, clock
 
 
-def calibration_deck(header, netlist, vdd, vref, logic_vvp, reltol, clock):
-    codes = " ".join(f"v(code{k})" for k in range(7))
+def calibration_deck(header, netlist, vdd, vref, logic_vvp, reltol, clock, release=RESET_RELEASE, vref_delay=0.0,
+                     stop=CAL_LIMIT + RESET_RELEASE + 2 * READ_DELAY, probes=()):
+    codes = " ".join([f"v(code{k})" for k in range(7)] + list(probes))
     # The configuration's own reltol holds unless a check asks for another. With the
     # clock's edges gone the steps grow to the 5 us limit, and reltol 1e-3 with a
     # truncation factor of 7 then read the ramp at code 72 off by about 10 mV.
     tolerance = f".option reltol={reltol}\n" if reltol is not None else ""
     # start from a supply ramp, so the operating point is the trivial one at 0 V
     return f"""* filter calibration
-{circuit(header, netlist, vdd, vref, ramp=True)}
-{clocked_logic(vdd, logic_vvp, clock)}
+{circuit(header, netlist, vdd, vref, ramp=True, vref_delay=vref_delay)}
+{clocked_logic(vdd, logic_vvp, clock, release)}
 
 * Stop about four clock cycles after done rises: the last decision lands on the
 * same edge as done, so the code is read from the record once it has settled.
@@ -143,7 +152,7 @@ cdone done_late 0 {READ_DELAY / math.log(2) / 1e6:.4e}
 save v(done) v(done_late) {codes} v(xdut.vcore) v(xdut.settle) v(xdut.cmp_clk)
 + v(vcm) v(xdut.vcm_rep) v(xdut.xreplica.in_p) v(xdut.xreplica.in_n)
 stop when v(done_late) > {vdd / 2}
-tran 1u {CAL_LIMIT + RESET_RELEASE + 2 * READ_DELAY} 0 5u
+tran 1u {stop:.6e} 0 5u
 write calibration.raw v(done) {codes} v(xdut.vcore) v(xdut.settle) v(xdut.cmp_clk)
 + v(vcm) v(xdut.vcm_rep) v(xdut.xreplica.in_p) v(xdut.xreplica.in_n)
 .endc
@@ -197,10 +206,10 @@ def nodesets(path, vdd):
     return "\n".join(lines) + "\n"
 
 
-def measurement_deck(header, netlist, vdd, vref, temperature=None, start=None):
+def measurement_deck(header, netlist, vdd, vref, temperature=None, start=None, response_only=False):
     # a later .temp overrides the header's, for the drift run
     override = f".temp {temperature}" if temperature is not None else ""
-    analyses = "" if temperature is not None else ANALYSES
+    analyses = "" if temperature is not None or response_only else ANALYSES
     starting = f".include {start}" if start is not None else ""
     return f"""* filter measurement at the calibrated code
 {circuit(header, netlist, vdd, vref)}
@@ -239,6 +248,56 @@ tran 20u {1.5 / TONE_HZ} 0 20u
 let vout = v(out_p) - v(out_n)
 let supply = -i(vdd) - i(vref)
 write tran.raw vout supply"""
+
+
+def input_deck(header, netlist, vdd, vref, start, cm_offset, dc_input):
+    # the held circuit with its input off vcm or on DC, tone only
+    return f"""* filter tone with the input common mode {cm_offset * 1e3:g} mV off vcm and {dc_input * 1e3:g} mV DC
+{circuit(header, netlist, vdd, vref, cm_offset=cm_offset, dc_input=dc_input)}
+.include {start}
+vclk clk_src 0 0
+rclk clk_src clk 1k
+vrst rst_src 0 {vdd}
+rrst rst_src rst_n 1k
+
+.control
+save v(out_p) v(out_n) i(vdd) i(vref)
+tran 20u {1.5 / TONE_HZ} 0 20u
+let vout = v(out_p) - v(out_n)
+let supply = -i(vdd) - i(vref)
+write tran.raw vout supply
+.endc
+.end
+"""
+
+
+def input_conditions(folder, header, held, vdd, vref, start):
+    """Tone gain with the input common mode off vcm, and THD on a DC differential input."""
+    cases = [(f"cm_{1e3 * offset:+g}mv", offset, 0.0) for offset in CM_OFFSETS] + [("dc_input", 0.0, DC_INPUT)]
+    for name, offset, dc_input in cases:
+        print(f"filter_tb: tone with the input {1e3 * offset:+g} mV off vcm on {1e3 * dc_input:g} mV DC", flush=True)
+        (folder / name).mkdir(exist_ok=True)
+        deck = folder / name / "tone.sp"
+        deck.write_text(input_deck(header, held, vdd, vref, start, offset, dc_input))
+        text = run(deck, folder / name / "tone.log")
+        converged(text, f"{name} tone")
+        tran = raw.read(folder / name / "tran.raw")[0]
+        time = tran["time"].real
+        amplitudes, _ = figures.tone(time, tran["vout"].real, TONE_HZ)
+        gain = 20 * math.log10(amplitudes[0] / TONE_PEAK)
+        if dc_input:
+            print(f"dc_input_mv = {1e3 * dc_input:g}")
+            print(f"gain25_dc_db = {gain:.4f}")
+            print(f"thd_dc_db = {figures.thd_db(time, tran['vout'].real, TONE_HZ):.3f}")
+        else:
+            print(f"cm_offset_mv = {1e3 * offset:+g}")
+            print(f"gain25_cm_db = {gain:.4f}")
+
+
+def mismatch_sample(header):
+    """Whether the run is a mismatch sample, from the title that signoff gives its header."""
+    title = Path(header).read_text().splitlines()[0]
+    return re.match(r"^\* \S+ sample \d+", title) is not None
 
 
 def held_netlist(netlist, code):
@@ -385,6 +444,13 @@ def main():
         print(f"drift_temp_c = {temperature:g}")
         print(f"cutoff_drift_hz = {cutoff:.3f}")
         print(f"drift_pct_per_k = {100 * (cutoff / corner_cutoff - 1) / (temperature - corner_temp):.4f}")
+
+    # The input-condition rows sit at the corners alone, so a mismatch sample skips
+    # these three transients.
+    if mismatch_sample(header):
+        print("filter_tb: input common mode and DC runs are for the corners, not run in a mismatch sample")
+    else:
+        input_conditions(folder, header, held, vdd, vref, start)
     report_cpu()
 
 
@@ -400,7 +466,7 @@ def held_cutoff(folder, name, header, held, vdd, vref, temperature, start, code)
     return figures.cutoff_hz(ac["frequency"].real, ac["vout"])
 
 
-def report_calibration(folder, vdd):
+def report_calibration(folder, vdd, release=RESET_RELEASE):
     """Print the code read after it has landed, the calibration time and the trials' common mode."""
     record = raw.read(folder / "calibration.raw")[0]
     time = record["time"].real
@@ -426,7 +492,7 @@ def report_calibration(folder, vdd):
     # the rail of the last trial, just before done; the rail after done is the
     # measurement deck's rail_v, since done itself kicks the rail for about 100 us
     print(f"last_trial_rail_v = {np.interp(t_done - 1e-6, time, record['v(xdut.vcore)'].real):.5f}")
-    print(f"cal_ms = {(t_done - RESET_RELEASE) * 1e3:.3f}")
+    print(f"cal_ms = {(t_done - release) * 1e3:.3f}")
     print("trial_cm_errors_mv = " + " ".join(f"{1e3 * error:.3f}" for error in errors))
     print(f"trial_cm_error_mv = {1e3 * max(abs(error) for error in errors):.3f}")
     print("trial_cm_drifts_mv = " + " ".join(f"{1e3 * drift:.3f}" for drift in drifts))

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import figures, raw  # noqa: E402
 from model import fit, ngspice  # noqa: E402
-from model.ladder import DRAWN_F, LOAD_F, SOURCE_OHMS, WIRE_F, Block, Ladder, ModelError, Parameters  # noqa: E402
+from model.ladder import DRAWN_F, LOAD_F, OUTPUT, SOURCE_OHMS, WIRE_F, Block, Ladder, ModelError, Parameters  # noqa: E402
 
 TARGET_HZ = 250.0
 SEARCH_RAILS = np.round(np.arange(0.36, 0.801, 0.04), 3)
@@ -472,7 +472,7 @@ def report(rail, parameters, transistors, model):
     print(f"noise_input_fa = {math.sqrt(parameters.input_noise.white) * 1e15:.4f}")
 
     # the model's own operating point and nodes
-    for k, common in enumerate(model.common_mode[1:], start=1):
+    for k, common in enumerate(model.common_mode[1:OUTPUT + 1], start=1):
         print(f"model_cm{k}_mv = {common * 1e3:.4f}")
     print("model_forward_gm_ns = " + " ".join(f"{g * 1e9:.3f}" for g in model.forward))
     for k, (total, device) in enumerate(zip(model.node_capacitance(), model.device_capacitance), start=1):
