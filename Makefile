@@ -17,8 +17,19 @@ build/venv/.done:
 	build/venv/bin/pip install --quiet numpy scipy pytest matplotlib
 	touch $@
 
+# the typical transient, followed live and then drawn
+# signoff sim prints the bench's figures only when the run ends, so the bench's
+# own log is followed while it runs. tail ends with this shell on an interrupt,
+# and is stopped a second after signoff returns, once it has read the last lines.
+TYP_OUT := build/typ/run
+TYP_RUN := $(TYP_OUT)/spec/typ/tt_27C
 typ: all
-	$(SIM) typ --corner tt_27C --samples 0
+	@mkdir -p build/typ
+	@rm -f $(TYP_RUN)/command.log
+	@tail -n +1 -s 0.2 -F --pid=$$$$ $(TYP_RUN)/command.log 2>/dev/null & follow=$$!; \
+	    $(SIM) typ --corner tt_27C --samples 0 --out $(TYP_OUT) > build/typ/signoff.log 2>&1; status=$$?; \
+	    sleep 1; kill $$follow; cat build/typ/signoff.log; exit $$status
+	$(PYTHON) bench/top/plot_typ.py $(TYP_RUN) build/typ/typ_transient.png
 
 # the typical transient with the clock pin driven all through, to compare the code
 typ-pin: all

@@ -12,22 +12,26 @@ State equations
 ---------------
 
 With differential node voltages v1 to v5, the input pin v0 and floating node
-capacitors C1 to C5, the ladder obeys
+capacitors C1 to C5, the input FDDTA's gates sit at vg = k v0 behind the input
+divider, k = R2 / (R2 + 2 R1) = 5/9, and the ladder obeys
 
 .. code-block:: text
 
-   2 C1 dv1/dt = Gm (v0 - v1 - v2) - 3 Go v1
+   2 C1 dv1/dt = Gm (2 vg - v1 - v2) - 4 Go v1
    2 C2 dv2/dt = Gm (v1 - v3)      - 2 Go v2
    2 C3 dv3/dt = Gm (v2 - v4)      - 2 Go v3
    2 C4 dv4/dt = Gm (v3 - v5)      - 2 Go v4
    2 C5 dv5/dt = Gm (v4 - v5)      - 2 Go v5          vout = v5
 
 In the model each block enters by its measured differential admittance
-Y = G + sC, with currents into the block: the input OTA as a two-port and each
-FDDTA as a three-port (ports pp/pn, np/nn and the output). Stamping these onto
-the nodes gives the equations above with every Gm and Go as measured, plus the
+Y = G + sC, with the current into the p side less that into the n side: each
+FDDTA is a three-port (ports pp/pn, np/nn and the output), and the input FDDTA
+has both input ports on the gates, the second reversed. Stamping these onto the
+nodes gives the equations above with every Gm and Go as measured, plus the
 blocks' input conductance (gate tunnelling), their own capacitance on each node
-and the small cross terms. The source is 100 kOhm a side and node 5 carries the
+and the small cross terms. The divider stamps 1/R1 between the pin and the gates
+and 2/R2 across the gates (R1 2.0 and R2 5.0 MOhm, the drawn rhigh at its
+typical sheet resistance). The source is 100 kOhm a side and node 5 carries the
 2 pF a side output load, as in the ladder benches. The pole shift from finite
 Gm/Go, from the input conductance and from the device capacitance follows from
 these equations, and no correction factor is applied.
@@ -67,7 +71,8 @@ Noise
 The noise sources are each OTA's differential output current noise, fitted as
 white plus flicker (A²/Hz = W + F/f) from a .noise of one OTA whose outputs are
 held through noiseless 1 MOhm resistors, its input gate current noise from a
-second .noise, and the thermal noise of the source resistors. Each source is
+second .noise, and the thermal noise of the source resistors and the divider
+(8 kT times each stamped conductance). Each source is
 carried to the output through the state equations and referred to the input by
 the signal transfer. The input-referred density is integrated from 1 to 250 Hz.
 Both fits span 0.5 to 400 Hz. The input and output noise currents of one OTA
@@ -127,9 +132,9 @@ it:
 4. builds the model and prints the figures of both.
 
 The ladder's source senses vcm through a buffer, as in the filter bench, so the
-input gates' tunnelling current does not load vcm_ref. The FDDTAs come from
-their extracted layout, while the input OTA, vcm_ref and the capacitors are
-schematic. The bench fails with a line saying why on a missing file, a failed
+input gates' tunnelling current does not load vcm_ref. The six FDDTAs, the
+input one among them, come from their extracted layout, while the OTA of the
+block benches, vcm_ref, the divider and the capacitors are schematic. The bench fails with a line saying why on a missing file, a failed
 ngspice run, an ngspice error or missing vector in a log, an operating point that
 fell back to a transient one, a value it cannot read, or a fit or solution that
 did not converge.

@@ -5,16 +5,22 @@ CAL_IVERILOG   ?= iverilog
 CAL_VVP        ?= vvp
 CAL_IVFLAGS    := -g2012 -Wall
 CAL_RTL        := rtl/cal_sar.sv
+CAL_WATCH      := bench/top/cal_sar_watch.sv
 CAL_BENCHES    := cal_sar_tb cal_sar_reset_tb
 
 .PHONY: rtl cal-logic-bench cal-logic
 
-rtl: $(CAL_RTL_DIR)/cal_sar.vvp
+rtl: $(CAL_RTL_DIR)/cal_sar.vvp $(CAL_RTL_DIR)/cal_sar_watch.vvp
 
 # compile the logic alone for d_cosim
 $(CAL_RTL_DIR)/cal_sar.vvp: $(CAL_RTL)
 	@mkdir -p $(@D)
 	$(CAL_IVERILOG) $(CAL_IVFLAGS) -o $@ $(CAL_RTL)
+
+# compile the logic inside the typical bench's watch, which prints each decision
+$(CAL_RTL_DIR)/cal_sar_watch.vvp: $(CAL_WATCH) $(CAL_RTL)
+	@mkdir -p $(@D)
+	$(CAL_IVERILOG) $(CAL_IVFLAGS) -o $@ $(CAL_RTL) $(CAL_WATCH)
 
 # compile each bench with the logic
 $(CAL_RTL_DIR)/%_tb.vvp: rtl/%_tb.sv $(CAL_RTL)

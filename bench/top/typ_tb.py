@@ -3,6 +3,8 @@
 
 import importlib.util
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +21,7 @@ SPEC.loader.exec_module(filter_tb)
 
 TONE_START = 19e-3
 STOP = 65e-3
+WATCH = "cal_sar_watch: "
 
 
 def typ_deck(header, netlist, vdd, vref, logic_vvp, clock):
@@ -37,19 +40,38 @@ write typ.raw vout v(done) v(xdut.vcore) {codes}
 """
 
 
+def run_watched(deck_path, log_path):
+    """Run ngspice into its log, and print the watched logic's lines as they come."""
+    # ngspice's progress notes can run into the logic's lines, so a line is
+    # matched anywhere and printed from its tag on
+    with open(log_path, "w") as log:
+        with subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, errors="replace") as ngspice:
+            for line in ngspice.stdout:
+                log.write(line)
+                if WATCH in line:
+                    print(line[line.index(WATCH):].rstrip(), flush=True)
+    text = log_path.read_text(errors="replace")
+    if ngspice.returncode != 0 or re.search(r"^\s*Error", text, re.M):
+        sys.exit(f"typ_tb: ngspice failed on {deck_path.name}, see {log_path}")
+
+
 def main():
     folder, header, netlist, vdd, vref = filter_tb.environment()
-    logic_vvp = ROOT / "build/rtl/cal_sar.vvp"
+    logic_vvp = ROOT / "build/rtl/cal_sar_watch.vvp"
     if not logic_vvp.exists():
         sys.exit(f"typ_tb: {logic_vvp} is missing; run make rtl")
 
     # calibrate and pass the tone in one transient
-    print("typ_tb: reset, calibration and a 25 Hz tone in one transient", flush=True)
+    # The logic runs inside cal_sar_watch, which prints each decision as it is made.
     clocked, clock = filter_tb.clocked_cells(folder, netlist, STOP)
     deck = folder / "typ.sp"
     deck.write_text(typ_deck(header, clocked, vdd, vref, filter_tb.model_path(logic_vvp, folder),
                              filter_tb.model_path(clock, folder)))
-    filter_tb.run(deck, folder / "typ.log")
+    print(f"typ_tb: transient to {STOP * 1e3:g} ms started, with reset, calibration "
+          f"and a 25 Hz tone from {TONE_START * 1e3:g} ms", flush=True)
+    run_watched(deck, folder / "typ.log")
 
     # read the code once it has landed, then the tone over its last period
     record = raw.read(folder / "typ.raw")[0]
