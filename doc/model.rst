@@ -154,7 +154,8 @@ ngspice.
 Results
 -------
 
-The figures below come from ``make model`` on the working tree. They were run
+The figures below come from ``make model`` on the tree of f30d3cd, with the input
+divider. They were run
 with ``signoff sim ... model --corner CORNER --samples 0``, with the FDDTAs
 extracted and the rest schematic. Each transistor figure is from the ladder
 alone, not the whole circuit. The full table, with the block parameters, is on
@@ -171,55 +172,55 @@ the Model against transistors page.
    * - Rail for 250 Hz (V)
      - transistors
      - 0.5735
-     - 0.6866
-     - 0.4395
+     - 0.6864
+     - 0.4396
    * - Cutoff (Hz)
      - transistors / model
-     - 249.98 / 250.12
+     - 249.98 / 250.10
      - 249.98 / 250.11
-     - 249.98 / 250.11
+     - 249.98 / 250.07
    * - Cutoff error (%)
      - model
-     - 0.054
-     - 0.053
-     - 0.053
+     - 0.048
+     - 0.051
+     - 0.036
    * - Attenuation at 500 Hz (dB)
      - transistors / model
-     - 29.67 / 29.64
-     - 29.93 / 29.90
-     - 28.37 / 28.34
+     - 29.81 / 29.78
+     - 30.08 / 30.06
+     - 28.46 / 28.43
    * - THD at 20 mV peak (dB)
      - transistors / model
-     - -56.24 / -56.20
-     - -54.93 / -54.61
-     - -59.90 / -60.00
+     - -63.80 / -63.65
+     - -61.72 / -60.84
+     - -71.79 / -72.33
    * - Peak at 1% THD (mV)
      - transistors / model
-     - 51.8 / 51.0
-     - 48.1 / 46.3
-     - 64.9 / 64.8
+     - 80.6 / 76.8
+     - 71.8 / 64.8
+     - 131.1 / 136.1
    * - Noise (uVrms)
      - transistors / model
-     - 42.78 / 42.91
-     - 37.98 / 39.45
-     - 51.52 / 50.16
+     - 41.27 / 41.47
+     - 36.68 / 38.12
+     - 50.02 / 48.62
    * - Dynamic range (dB)
      - model
-     - 58.49
-     - 58.38
-     - 59.21
+     - 62.34
+     - 61.59
+     - 65.93
    * - Bench CPU (s)
      -
-     - 40.6
-     - 37.9
-     - 40.6
+     - 49.5
+     - 44.8
+     - 43.3
 
 The specification asks for a dynamic range of 46 dB (stretch 52 dB) on the model
 and for the model's cutoff to lie within 3% of the transistors'. Both are met at
 the three corners. The transistors' peak at 1% THD is read on the straight line
 through their two tones, so it is an interpolation, not a third simulation.
 
-The model's noise is 3.9% high at ss_0C and 2.6% low at ff_70C, because the noise
+The model's noise is 3.9% high at ss_0C and 2.8% low at ff_70C, because the noise
 is taken from one OTA at vcm while the ladder's blocks run a few mV away from it.
 
 Not modelled
