@@ -13,7 +13,7 @@ State equations
 
 With differential node voltages v1 to v5, the input pin v0 and floating node
 capacitors C1 to C5, the input FDDTA's gates sit at vg = k v0 behind the input
-divider, k = R2 / (R2 + 2 R1) = 5/9, and the ladder obeys
+divider, k = R2 / (R2 + 2 R1) = 6/11, and the ladder obeys
 
 .. code-block:: text
 
@@ -30,7 +30,7 @@ has both input ports on the gates, the second reversed. Stamping these onto the
 nodes gives the equations above with every Gm and Go as measured, plus the
 blocks' input conductance (gate tunnelling), their own capacitance on each node
 and the small cross terms. The divider stamps 1/R1 between the pin and the gates
-and 2/R2 across the gates (R1 2.0 and R2 5.0 MOhm, the drawn rhigh at its
+and 2/R2 across the gates (R1 5.0 and R2 12.0 MOhm, the drawn rhigh at its
 typical sheet resistance). The source is 100 kOhm a side and node 5 carries the
 2 pF a side output load, as in the ladder benches. The pole shift from finite
 Gm/Go, from the input conductance and from the device capacitance follows from
@@ -232,6 +232,9 @@ Not modelled
   which holds while its conductance (about 1 uS a node) is far above 2 w C.
 - The noise's change with the common mode, and mismatch. The bench runs without
   samples.
+- The divider's resistance at the corner. The model takes its typical values, and
+  only the source's loading depends on them (under 0.1 dB of gain at ss_0C and
+  ff_70C).
 
 Planted fault
 -------------

@@ -18,7 +18,7 @@ LOAD_F = 2e-12
 SOURCE_OHMS = 100e3
 
 # input divider, R1 a side in series and R2 across the gates, from the drawn rhigh
-DIVIDER_OHMS = (2.0e6, 5.0e6)
+DIVIDER_OHMS = (5.0e6, 12.0e6)
 
 NODES = 7
 OUTPUT = 5

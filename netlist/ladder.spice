@@ -2,21 +2,21 @@
 
 .subckt ladder in_p in_n out_p out_n vcore vss
 
-* input attenuator and transconductor, vin onto node 1
+* input divider and transconductor, vin onto node 1
 * The unit inverter's pMOS runs in weak inversion and its nMOS near strong inversion,
 * so its gm is odd in the gate voltage to first order. With the input straight on the
 * gates, 20 mV of DC differential input turned its third-order term into a second
-* harmonic (-39.3 dB THD at ss_0C). A differential divider k = R2 / (R2 + 2 R1) = 5/9
-* drops the swing at the gates, and an FDDTA with both OTAs on the gates doubles Gm:
-* the x0 distortion falls by k^2, the passband gain sits 0.9 dB above the old one,
-* which centres the gain's spread under an input common mode 10 mV off vcm.
-* The divider passes the common mode unchanged: no common-mode current flows.
-* R1 2.0 MOhm a side (4 segments of 154 um): 9 MOhm differential across the input loads a
-* 100 kOhm a side source by 2.2%, and the gates' tunnelling current drops tens of uV.
-* R2 5.0 MOhm (10 segments of the same 154 um, so the ratio holds over corners)
-xr1p in_p g_p vss rhigh w=0.5u l=154u b=3
-xr1n in_n g_n vss rhigh w=0.5u l=154u b=3
-xr2 g_p g_n vss rhigh w=0.5u l=154u b=9
+* harmonic (-39.3 dB THD at ss_0C). A divider of k = R2 / (R2 + 2 R1) = 6/11 drops the
+* swing at the gates, and an FDDTA with both OTAs on the gates doubles Gm: the x0
+* distortion falls by k^2, and the passband gain sits 0.75 dB above the old one, which
+* centres the gain's spread under an input common mode 10 mV off vcm.
+* R1 5.0 MOhm a side, 10 segments of 154 um: 22 MOhm across the pins (15 at ff_70C)
+* loads a 100 kOhm a side source by 0.9 %. At 2.0 MOhm a 1 MOhm source cost 2.2 dB at
+* ff_70C. The gates' tunnelling current, up to 230 pA at ff_70C, drops under 1 mV.
+* R2 12.0 MOhm, 24 segments of the same 154 um, so the ratio holds over corners
+xr1p in_p g_p vss rhigh w=0.5u l=154u b=9
+xr1n in_n g_n vss rhigh w=0.5u l=154u b=9
+xr2 g_p g_n vss rhigh w=0.5u l=154u b=23
 * both OTAs read g_p - g_n, so out = 2 Gm (g_p - g_n)
 x0 g_p g_n g_n g_p v1p v1n vcore vss fddta
 
