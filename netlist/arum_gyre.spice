@@ -23,8 +23,14 @@ xdac vref code0 code1 code2 code3 code4 code5 code6
 xgmref vdac vref vset vdd vss gm_ref
 xregulator vset vref vcore vdd vss regulator
 
+* reset held until vref is up
+* A search run before vref arrives keeps wrong bits, so the logic sees rst_n only
+* once vref_ok is high; its 64-cycle wait then covers the rail's start-up.
+xvrefok vref vref_ok vdd vss vref_ok
+xrstgate rst_int rst_n vref_ok vdd vss sg13g2_and2_1
+
 * calibration logic, its pins buffered on vdd
-xlogic clk rst_n cmp code0 code1 code2 code3 code4 code5 code6
+xlogic clk rst_int cmp code0 code1 code2 code3 code4 code5 code6
 + code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6
 + settle settle_n straight straight_n cross cross_n cmp_clk done vdd vss cal_sar
 
@@ -44,5 +50,7 @@ xwcross cross vss cparasitic c=40f
 xwcrossn cross_n vss cparasitic c=40f
 xwcmpclk cmp_clk vss cparasitic c=20f
 xwdonen done_n vss cparasitic c=20f
+xwvrefok vref_ok vss cparasitic c=20f
+xwrstint rst_int vss cparasitic c=20f
 
 .ends arum_gyre

@@ -89,3 +89,17 @@ def test_model_path_with_a_capital_fails(tmp_path):
     folder.mkdir()
     with pytest.raises(SystemExit):
         filter_tb.model_path(folder / "Clock.txt", folder)
+
+
+def test_mismatch_sample_is_read_from_the_header_title(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt_27C sample 3\n.lib models.lib mos_tt_mismatch\n")
+    assert filter_tb.mismatch_sample(header)
+    header.write_text("* tt_27C\n.lib models.lib mos_tt\n")
+    assert not filter_tb.mismatch_sample(header)
+
+
+def test_input_source_moves_the_common_mode_and_adds_dc():
+    deck = filter_tb.circuit("header.spice", "cells.spice", 1.2, 0.6, cm_offset=-0.01, dc_input=0.02)
+    assert "vcmoff cm_src cm_ref dc -0.01" in deck
+    assert "vsig sig 0 dc 0.02 ac 1 sin(0.02 0.02 25.0 0.0)" in deck

@@ -422,11 +422,18 @@ def main():
     start = (folder / "nodeset.spice").resolve()
     start.write_text(nodesets(folder / "settle.raw", vdd))
 
+    # A mismatch sample feeds only the rows on the cutoff and the offset, so it
+    # stops after the response; the corners run every analysis.
+    sample = mismatch_sample(header)
     deck = folder / "measurement.sp"
-    deck.write_text(measurement_deck(header, held, vdd, vref, start=start))
+    deck.write_text(measurement_deck(header, held, vdd, vref, start=start, response_only=sample))
     text = run(deck, folder / "measurement.log")
     converged(text, "measurement")
-    corner_cutoff = report(folder, text, vdd)
+    corner_cutoff = report(folder, text, vdd, response_only=sample)
+    if sample:
+        print("filter_tb: mismatch sample, so no noise, tone, temperature or input-condition runs")
+        report_cpu()
+        return
 
     # move the part off the corner's temperature with the code held
     corner_temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
@@ -445,12 +452,7 @@ def main():
         print(f"cutoff_drift_hz = {cutoff:.3f}")
         print(f"drift_pct_per_k = {100 * (cutoff / corner_cutoff - 1) / (temperature - corner_temp):.4f}")
 
-    # The input-condition rows sit at the corners alone, so a mismatch sample skips
-    # these three transients.
-    if mismatch_sample(header):
-        print("filter_tb: input common mode and DC runs are for the corners, not run in a mismatch sample")
-    else:
-        input_conditions(folder, header, held, vdd, vref, start)
+    input_conditions(folder, header, held, vdd, vref, start)
     report_cpu()
 
 
@@ -503,7 +505,7 @@ def report_calibration(folder, vdd, release=RESET_RELEASE):
     return code
 
 
-def report(folder, text, vdd):
+def report(folder, text, vdd, response_only=False):
     """Print the figures of the measurement deck."""
     print(f"rail_v = {value(text, 'rail_v'):.5f}")
     print(f"offset_mv = {value(text, 'offset_v') * 1e3:.4f}")
@@ -515,6 +517,8 @@ def report(folder, text, vdd):
     cutoff = figures.cutoff_hz(frequency, response)
     print(f"cutoff_hz = {cutoff:.3f}")
     print(f"atten500_db = {figures.attenuation_db(frequency, response):.3f}")
+    if response_only:
+        return cutoff
 
     noise = raw.read(folder / "noise.raw")[0]
     density = noise["inoise_spectrum"].real
