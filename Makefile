@@ -6,7 +6,7 @@ CONFIG := signoff/arum_gyre.toml
 CORNER ?= tt_27C
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all venv typ typ-pin ac ota-sweep crossings cal-reltol datasheet-figures check test
+.PHONY: all venv typ typ-pin ac ota-sweep crossings cal-reltol area datasheet-figures check test
 
 all: venv rtl layout
 
@@ -69,6 +69,10 @@ $(CROSSING_LOGS): all
 # the filter bench's calibration at reltol 1e-5, to compare its code with CI's at 1e-4
 cal-reltol: all
 	signoff sim bench/filter/reltol.toml filter_reltol --corner tt_27C --samples 0 --out build/reltol/tt_27C
+
+# the IP's area, from the netlists, the drawn FDDTA and the kit's cell areas
+area: layout
+	$(PYTHON_EXE) bench/area/area_estimate.py
 
 # the datasheet's filter curves, from a filter bench run at each corner
 FIGURE_CORNERS := tt_27C ss_0C ff_70C

@@ -4,8 +4,9 @@ arum-gyre datasheet
 arum-gyre is a fifth-order Butterworth low-pass filter with a 250 Hz cutoff for an
 ECG channel in IHP SG13G2. You supply it with vdd (1.08 to 1.32 V), a 0.6 V
 reference on vref and a 32.768 kHz clock, and release rst_n once vdd is valid.
-About 18 ms later done rises, the calibration code is held on code[6:0], and the
-filter runs on its own regulated core rail.
+About 18 ms after both rst_n is released and vref is up, done rises, the
+calibration code is held on code[6:0], and the filter runs on its own regulated
+core rail.
 
 Pins
 ----
@@ -21,7 +22,8 @@ Pins
      - 1.08 to 1.32 V
    * - vref
      - input
-     - 0.6 V bench reference for the DAC, the reset and the step taps
+     - 0.6 V reference for the DAC, the reset and the step taps; the calibration
+       waits until it is up
    * - clk
      - input
      - 32.768 kHz bench clock, through a kit input buffer
@@ -30,7 +32,7 @@ Pins
      - reset, active low; a release starts a calibration from code 64
    * - in_p, in_n
      - input
-     - differential input around vcm
+     - differential input around vcm, 9 MOhm between the pins (input divider)
    * - out_p, out_n
      - output
      - differential output, 2 pF load a side
@@ -64,11 +66,46 @@ Operating conditions
      - 0.6 V, a source of 100 Ohm or less
    * - clk
      - 32.768 kHz, driven through 1 kOhm or less with edges of 5 ns or so
-   * - Input
-     - 20 mV peak differential for THD under -40 dB; the common mode must follow vcm
-       without loading it
+   * - Input signal
+     - 20 mV peak differential for THD under -40 dB, on up to 20 mV of DC
+       differential
+   * - Input common mode
+     - within 10 mV of vcm, for a passband gain within -9 to -3 dB at every
+       corner; the source must follow vcm without loading it
+   * - Source resistance
+     - 100 kOhm a side in every figure below; the 9 MOhm input divider loads it by
+       2.2 %
    * - Output load
      - 2 pF a side
+
+Power-up
+--------
+
+vdd must be up before the calibration can start, and vref and rst_n may then come
+in either order. A detector on vdd holds the logic in reset until vref has passed
+its rising threshold, so the search starts about 2 ms after the later of the two:
+the release of rst_n, or vref passing the threshold (power-up note).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Requirement
+   * - vdd
+     - valid before rst_n is released
+   * - vref
+     - any time after vdd; it must settle within 1.9 ms of passing the detector's
+       rising threshold (0.29 to 0.37 V over the corners), because the first
+       trial's settle phase starts then
+   * - rst_n
+     - released at any time; a release before vref is up waits for vref
+   * - vref falling below the falling threshold (0.21 to 0.27 V)
+     - resets the logic; done falls and a new calibration starts once vref is
+       back
+
+With vref arriving 5 ms after rst_n is released (late_vref bench, tt_27C), the
+search found code 59, the same as with vref from the start, and the cutoff was
+251.6 Hz.
 
 Operation
 ---------
@@ -240,8 +277,22 @@ rhigh resistor while the inverters' Gm per unit current falls by about 0.33 %/K.
 With the rail held as a voltage the same runs gave +0.6 %/K (218.5 and 278.7 Hz at
 7 and 47 C for code 74, on the tree of commit a10f917).
 
-The passband gain spreads from -5.89 to -7.68 dB over the corners (gain at 25 Hz),
-so a system that needs a defined gain trims it after the filter.
+Input conditions
+----------------
+
+The passband gain depends on where the input sits. The input stage is an inverter
+whose gm follows its gate voltage (input stage note), so the gain falls by 0.11 to
+0.13 dB for each mV that the input common mode rises above vcm. With the common
+mode 10 mV low or high the 25 Hz gain stays within -9 to -3 dB at every corner
+(Results). A DC differential input turns the input stage's small third-order term
+into a second harmonic. With 20 mV of DC under a 20 mV peak tone THD is -46.4 dB
+at ss_0C, the worst corner, so keep the DC differential input within 20 mV, or
+remove it ahead of the filter.
+
+The passband gain also spreads over the corners, from -5.16 dB (ss_0C) to
+-7.15 dB (ff_70C) at 25 Hz, and a common mode 10 mV off vcm adds about 1.2 dB
+either way. A system that needs a defined gain must trim it after the filter, over
+a range of about 3.5 dB for the corners and +-1.2 dB for the input common mode.
 
 Main curves
 -----------

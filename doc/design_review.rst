@@ -5,7 +5,10 @@ The plan was reviewed before design work by reading and hand calculation, and ag
 later by reading the plan and the specification. The change of the rail from a held
 voltage to a held current (S1) was reviewed in the same way before it was built,
 from the requirements and the changed plan alone, with hand calculation and single-
-and two-device runs of the kit's models; its findings are G1 to G6. The table keeps each finding that
+and two-device runs of the kit's models; its findings are G1 to G6. The input
+divider (S2, S3) was reviewed once built, by one reviewer with no part in it, who
+read the netlists and ran the held filter deck at the three corners and over 24
+mismatch samples; its findings are I1 to I7. The table keeps each finding that
 held, its severity, the fix and the bench or run that covers it. Findings from the
 first simulations of the circuit are added with the same layout. A covering bench
 that is not written yet is named as such, and its item stands in the pending list
@@ -329,6 +332,30 @@ that is not written yet is named as such, and its item stands in the pending lis
        (CI run of 1288ade, FDDTA extracted, the rest schematic).
      - cutoff_drift row (the held circuit 20 K below and above the corner within
        0 to 70 C); cutoff_37C row
+   * - S2
+     - The passband gain follows the input common mode by 0.11 to 0.13 dB/mV; at
+       ff_70C the main row fails from about +12 mV off vcm, and every bench fed the
+       input around an ideal copy of vcm.
+     - serious
+     - The input inverters' own gm causes it (input stage note: with them replaced
+       by an ideal transconductance the gain moved by 0.03 dB for +-10 mV). The
+       sensitivity per mV stands, since a divider passes the common mode and a
+       stiff copy of vcm costs more current than there is. The new input divider
+       (k = 5/9) with a doubled input FDDTA raises the gain by 0.9 dB, so that
+       +-10 mV gives -3.74 to -8.18 dB over the three corners (filter bench on the
+       tree of f30d3cd, FDDTA extracted, the rest schematic). The datasheet states
+       the +-10 mV tolerance and the gain a system must trim.
+     - main_cm row at every corner (filter bench, input common mode 10 mV above and
+       below vcm)
+   * - S3
+     - A DC differential input breaks the THD limit: 20 mV peak at 25 Hz on 20 mV
+       of DC gave -40.7 dB at tt_27C and -39.3 dB at ss_0C, from a second harmonic.
+     - serious
+     - The input inverters' third-order term, shifted by the DC, makes the second
+       harmonic. The input divider lowers the swing at the gates to 5/9, so THD on
+       20 mV of DC is -48.5, -46.4 and -57.4 dB at tt_27C, ss_0C and ff_70C (same
+       runs). The datasheet limits the DC differential input to 20 mV.
+     - thd_dc row at every corner
    * - S5
      - The replica's gates drift through the integrating phase far from the final
        code (12.0 mV below vcm at ff_70C in trial 1), and the old drift figure
@@ -349,6 +376,19 @@ that is not written yet is named as such, and its item stands in the pending lis
      - The locked stretch row now takes three sigma over the eight mismatch
        samples, from the cutoff_mismatch runs.
      - offset row (stretch)
+   * - S7
+     - The user's view: make typ ran for about six minutes with no progress line and
+       drew nothing; the datasheet gave no drift, area, input tolerance or power-up
+       order, and not the gain a system must trim.
+     - minor
+     - make typ follows the bench's log and prints each trial's decision as the
+       transient runs (a bench-only watch around the logic prints them), then draws
+       the rail, the code with done, and the output tone to
+       build/typ/typ_transient.png. The datasheet gives the drift, the input
+       common-mode and DC tolerances, the power-up order, the gain's spread over the
+       corners and the input common mode, the FDDTA's drawn area and an estimate
+       of the whole IP's (make area).
+     - typ bench (main_typ row); datasheet
    * - G1
      - The replica's input gates float for 64 cycles, and a unit inverter's gate
        leaks 7.6 to 115 pA (one-device runs), so in the reviewer's case the gates
@@ -412,3 +452,70 @@ that is not written yet is named as such, and its item stands in the pending lis
        settle phase, and the full-scale steps within 300 us (regulator_startup
        bench on the tree of c4a242e, schematic with the FDDTA extracted).
      - regulator_startup bench; trial_cm and compare_cm rows
+   * - I1
+     - The divider passes the common mode, so the gain's sensitivity to it is
+       unchanged (0.108 to 0.135 dB/mV); the change recentres the gain, which left
+       0.74 dB of margin at +-10 mV with the first divider (2 + 5 + 2 MOhm). A
+       common-mode servo at the gates, tried by the reviewer as an experiment (one
+       or two unit inverters on the middle of R2, fed back to both gates through
+       25 to 50 MOhm), cut the gates' share of the input common mode to 0.22 to
+       0.41.
+     - serious
+     - Not built in this version. The servo costs 7 to 16 nW, 40,700 to
+       81,300 um2 of rhigh (the ladder's capacitors take about 320,000 um2) and 1
+       to 3 uVrms of noise, and its common-mode loop peaks to 0.65 to 0.69 at 2.5 to
+       6 kHz as drawn, so it needs compensation and a common-mode step check before
+       it can be used. The rows hold without it, with the margins evened out by the
+       divider's ratio, and the datasheet states the +-10 mV tolerance and the
+       gain a system must trim.
+     - main_cm row at every corner
+   * - I2
+     - The divider gives the IP a finite input resistance (6.1 to 12.0 MOhm
+       differential with 2 MOhm legs), so the gain depends on the source: 1 MOhm a
+       side gave -9.32 dB at ff_70C at vcm.
+     - serious
+     - The legs are now 5.0 MOhm and R2 12.0 MOhm (22 MOhm differential at tt_27C,
+       15 at ff_70C, by the reviewer's resistor runs scaled), which cuts the loss
+       to 0.9 % with 100 kOhm a side. The datasheet gives the input resistance,
+       the loss law 2 Rs / (Rin + 2 Rs), which the reviewer's runs followed within
+       0.02 dB, and the 100 kOhm a side for which the rows are benched.
+     - main and main_cm rows (100 kOhm a side); datasheet
+   * - I3
+     - CMRR at 50 Hz over 24 mismatch samples at tt_27C fell from a median of
+       42.3 dB to 38.4 dB, and no figure for it is stated.
+     - minor
+     - Stated in the datasheet as the reviewer's figure for the first divider: the
+       front end must supply the channel's rejection of mains common mode. Not
+       rerun with the 5 MOhm legs.
+     - datasheet (no row)
+   * - I4
+     - The gain's spread over the corners grew by 0.2 dB, and the datasheet's gain
+       figures were out of date.
+     - minor
+     - The datasheet takes the gains of the filter bench runs with the new
+       divider.
+     - main row; datasheet
+   * - I5
+     - Each pin draws the input gates' tunnelling current, 15 to 230 pA, which the
+       netlist comment understated.
+     - minor
+     - The comment gives the drop across the 5 MOhm legs (under 1 mV at ff_70C),
+       and the datasheet gives the input current.
+     - datasheet
+   * - I6
+     - Benches that include the ladder were not rerun, and the model takes the
+       typical divider at every corner.
+     - minor
+     - The model, the filter bench and every CI bench were rerun with the divider
+       (model note, input stage note, CI run). The model's divider stays at its
+       typical value; it moves only the source's loading, under 0.1 dB (model
+       note, Not modelled).
+     - model_agreement row; CI
+   * - I7
+     - The divider's resistors and the input and gate nodes need a matched,
+       shielded layout.
+     - note
+     - For the drawing of the ladder: one interdigitated array of equal 154 um
+       segments with dummies for R1 and R2, no logic beside the input and gate
+       nodes, and a symmetric cross-connection of x0's ports.
+     - none yet; the ladder is not drawn
