@@ -162,15 +162,14 @@ tt_27C, schematic with the FDDTA extracted, on the tree of commit 7aebb76).
 Results
 -------
 
-Every figure below is from a run on transistors with the FDDTA core taken from its
-extracted layout (capacitance only) and the other blocks from their schematics,
-except the dynamic range, which is the model's. The filter rows come from
-``signoff sim signoff/arum_gyre.toml filter --corner CORNER --samples 0`` run on the
-tree of commit 662cc0e, the mismatch rows from
-``signoff sim signoff/arum_gyre.toml filter --corner tt_27C --samples 8`` on the tree
-of commit 7aebb76 (the same circuit), and the model rows from ``make model`` at
-commit 955c9ba (the blocks that the model is fitted from are unchanged since). The
-README gives the CI run's figures for every row.
+Every figure below is from a run on transistors with the FDDTA cores taken from
+their extracted layout (capacitance only) and the other blocks from their
+schematics, except the dynamic range, which is the model's. The filter and late
+reference rows come from ``signoff sim signoff/arum_gyre.toml filter --corner CORNER
+--samples 0`` and ``... late_vref --corner tt_27C`` run on the circuit of commit
+cb9fc93, the mismatch rows from the CI run named in the README, and the model rows
+from ``make model`` on the tree of f30d3cd (the first divider, whose ratio differs
+by 2 %). The README gives the CI run's figures for every row.
 
 .. list-table::
    :header-rows: 1
@@ -191,49 +190,54 @@ README gives the CI run's figures for every row.
      - 89.8
      -
    * - Core rail after done (V)
-     - 0.5744
+     - 0.5743
      - 0.6826
-     - 0.4370
+     - 0.4369
      -
    * - Cutoff (Hz)
-     - 251.5
-     - 241.7
-     - 245.2
-     - 230 to 270
-   * - Cutoff, 8 mismatch samples (Hz)
-     - 249.9 to 253.3
-     -
-     -
+     - 251.6
+     - 241.9
+     - 244.9
      - 230 to 270
    * - Cutoff 20 K off the corner, code held (Hz)
-     - 257.6 at 7 C, 245.3 at 47 C
-     - 236.0 at 20 C
-     - 253.2 at 50 C
+     - 257.7 at 7 C, 245.3 at 47 C
+     - 236.2 at 20 C
+     - 253.0 at 50 C
      - 230 to 270
    * - Cutoff drift with the code held (%/K)
-     - -0.122 to -0.124
+     - -0.122 to -0.125
      - -0.119
-     - -0.162
+     - -0.164
      -
    * - Attenuation at 500 Hz (dB)
-     - 29.4
-     - 31.3
-     - 29.1
+     - 29.5
+     - 31.4
+     - 29.2
      - 25 or more
    * - THD, 20 mV peak at 25 Hz (dB)
-     - -56.2
-     - -54.8
-     - -59.9
+     - -63.9
+     - -61.8
+     - -71.8
+     - -40 or less
+   * - THD, 20 mV peak on 20 mV DC (dB)
+     - -48.6
+     - -46.6
+     - -57.4
      - -40 or less
    * - Gain at 25 Hz (dB)
-     - -6.44
-     - -5.89
-     - -7.68
+     - -5.81
+     - -5.23
+     - -7.13
+     - -9 to -3
+   * - Gain at 25 Hz, input common mode 10 mV low / high (dB)
+     - -4.54 / -6.96
+     - -3.82 / -6.52
+     - -6.01 / -8.16
      - -9 to -3
    * - Input-referred noise, 1 to 250 Hz (uVrms)
-     - 42.6
-     - 38.8
-     - 52.0
+     - 41.9
+     - 38.4
+     - 50.7
      - 60 or less
    * - Calibration time after reset release (ms)
      - 18.0
@@ -241,37 +245,47 @@ README gives the CI run's figures for every row.
      - 18.0
      - 30 or less
    * - Power after calibration (uW)
-     - 0.540
-     - 0.434
-     - 0.835
+     - 0.569
+     - 0.458
+     - 0.878
      - 1 or less
    * - Output offset, untrimmed (mV)
-     - -0.0001
-     - 0.0009
-     - 0.0004
+     - 0.0005
+     - 0.0000
+     - 0.0003
      -
-   * - Output offset, 8 mismatch samples (mV)
-     - -0.82 to 1.99
+   * - Code and cutoff with vref 5 ms after reset release
+     - 59, 251.6 Hz
      -
      -
-     -
+     - 230 to 270 Hz
+   * - Reference detector, rising / falling threshold (V)
+     - 0.338 / 0.268
+     - 0.343 / 0.231
+     - 0.289 / 0.252
+     - rising 0.2 to 0.5
+   * - Reference detector current at vref = 0.6 V (nA)
+     - 0.10
+     - 0.02
+     - 2.41
+     - 3 or less
    * - Dynamic range, model (dB)
-     - 58.5
-     - 58.4
-     - 59.2
+     - 62.3
+     - 61.6
+     - 65.9
      - 46 or more
 
 The noise comes from .noise on the held circuit, since ngspice has no periodic noise
 analysis; the clocked parts are idle after done, so the estimate covers the filter in
 use. The cutoff at ss_0C is low because the calibration settles there about 4 mV
-below the rail at which the ladder alone gives 250 Hz (0.6866 V, model bench); the
+below the rail at which the ladder alone gives 250 Hz (0.6864 V, model bench); the
 replica's large-signal error differs between the corners by that much. Power is
 vdd times the current of vdd and vref together, after done, when the replica's
 reference divider is off. The specification limits power at tt_27C; the design
 holds 1 uW at every corner.
 
 The drift is the slope from the corner to each point 20 K away with the code held.
-At tt_27C the two slopes are -0.122 %/K (to 7 C) and -0.124 %/K (to 47 C). The
+At tt_27C the two slopes are -0.122 %/K (to 7 C) and -0.125 %/K (to 47 C). The
 cutoff falls with temperature because ``Iref`` rises by about 0.23 %/K with the
 rhigh resistor while the inverters' Gm per unit current falls by about 0.33 %/K.
 With the rail held as a voltage the same runs gave +0.6 %/K (218.5 and 278.7 Hz at
@@ -282,17 +296,51 @@ Input conditions
 
 The passband gain depends on where the input sits. The input stage is an inverter
 whose gm follows its gate voltage (input stage note), so the gain falls by 0.11 to
-0.13 dB for each mV that the input common mode rises above vcm. With the common
+0.14 dB for each mV that the input common mode rises above vcm. With the common
 mode 10 mV low or high the 25 Hz gain stays within -9 to -3 dB at every corner
 (Results). A DC differential input turns the input stage's small third-order term
-into a second harmonic. With 20 mV of DC under a 20 mV peak tone THD is -46.4 dB
+into a second harmonic. With 20 mV of DC under a 20 mV peak tone THD is -46.6 dB
 at ss_0C, the worst corner, so keep the DC differential input within 20 mV, or
 remove it ahead of the filter.
 
-The passband gain also spreads over the corners, from -5.16 dB (ss_0C) to
--7.15 dB (ff_70C) at 25 Hz, and a common mode 10 mV off vcm adds about 1.2 dB
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Input common mode
+     - within 10 mV of vcm
+   * - DC differential input
+     - 20 mV or less
+   * - Differential input resistance
+     - about 22 MOhm at tt_27C, 15 MOhm at ff_70C and 29 MOhm at ss_0C (divider
+       legs of 5.0 MOhm and 12.0 MOhm)
+   * - Input current a pin
+     - the input gates' tunnelling current, up to about 0.25 nA at 70 C
+   * - Source resistance
+     - 100 kOhm a side in every figure; a source of Rs a side lowers the gain by
+       the ratio Rin / (Rin + 2 Rs) against an ideal source
+   * - Rejection of a 50 Hz common mode
+     - about 38 dB (median of 24 mismatch samples at tt_27C, held circuit, with
+       the first divider of 2 MOhm legs); the front end must supply the channel's
+       rejection of mains common mode
+
+The passband gain also spreads over the corners, from -5.23 dB (ss_0C) to
+-7.13 dB (ff_70C) at 25 Hz, and a common mode 10 mV off vcm adds about 1.2 dB
 either way. A system that needs a defined gain must trim it after the filter, over
-a range of about 3.5 dB for the corners and +-1.2 dB for the input common mode.
+a range of about 2 dB for the corners and +-1.4 dB for the input common mode.
+
+Area
+----
+
+The FDDTA core is drawn (103.6 x 165.6 um, 17,152 um2), and the IP holds six of
+them, the input FDDTA among them. The rest is not drawn yet. ``make area`` sums the
+blocks' devices from the netlists, with margins for each device's diffusion,
+spacing and contacts, the drawn FDDTA and the logic's core area from its flow, and
+adds 30 % for wiring and spacing between blocks. On the tree of cb9fc93 it gave
+647,700 um2 of blocks, and an estimate of 0.84 mm2 for the whole IP. The ladder
+takes 433,000 um2 of that, mostly its 481 pF of node capacitors, and gm_ref and the
+regulator each about 44,000 um2, mostly their 100 MOhm bias resistors.
 
 Main curves
 -----------

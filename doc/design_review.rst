@@ -339,11 +339,11 @@ that is not written yet is named as such, and its item stands in the pending lis
      - serious
      - The input inverters' own gm causes it (input stage note: with them replaced
        by an ideal transconductance the gain moved by 0.03 dB for +-10 mV). The
-       sensitivity per mV stands, since a divider passes the common mode and a
-       stiff copy of vcm costs more current than there is. The new input divider
-       (k = 5/9) with a doubled input FDDTA raises the gain by 0.9 dB, so that
-       +-10 mV gives -3.74 to -8.18 dB over the three corners (filter bench on the
-       tree of f30d3cd, FDDTA extracted, the rest schematic). The datasheet states
+       sensitivity per mV stands, since a divider passes the common mode (see I1).
+       The new input divider (k = 6/11) with a doubled input FDDTA raises the gain
+       by 0.75 dB, so that +-10 mV gives -3.82 to -8.16 dB over the three corners
+       (filter bench on the circuit of cb9fc93, FDDTA extracted, the rest
+       schematic). The datasheet states
        the +-10 mV tolerance and the gain a system must trim.
      - main_cm row at every corner (filter bench, input common mode 10 mV above and
        below vcm)
@@ -352,10 +352,23 @@ that is not written yet is named as such, and its item stands in the pending lis
        of DC gave -40.7 dB at tt_27C and -39.3 dB at ss_0C, from a second harmonic.
      - serious
      - The input inverters' third-order term, shifted by the DC, makes the second
-       harmonic. The input divider lowers the swing at the gates to 5/9, so THD on
-       20 mV of DC is -48.5, -46.4 and -57.4 dB at tt_27C, ss_0C and ff_70C (same
-       runs). The datasheet limits the DC differential input to 20 mV.
+       harmonic. The input divider lowers the swing at the gates to 6/11, so THD
+       on 20 mV of DC is -48.6, -46.6 and -57.4 dB at tt_27C, ss_0C and ff_70C
+       (same runs). The datasheet limits the DC differential input to 20 mV.
      - thd_dc row at every corner
+   * - S4
+     - A vref that arrives 4.8 ms after rst_n is released leaves a wrong code that
+       nothing flags: the first trials run with no rail and no reset.
+     - serious
+     - Reproduced on the current rail before the fix (late_vref bench on the tree
+       of 1fe9c3e): the first compare came at 4.36 ms with vref at 0 V, and the
+       search ended at code 64 against 59. A detector on vdd, vref_ok, now holds
+       the logic's reset until vref has risen past 0.29 to 0.34 V, and the logic's
+       64-cycle wait covers the rail's start-up. With vref 5 ms late the search
+       found 59 and the cutoff was 251.6 Hz (same bench, circuit of cb9fc93). The
+       logic did not change. The datasheet gives the power-up order.
+     - late_vref and late_vref_wait rows; vref_ok_threshold, vref_ok_glitch,
+       vref_ok_normal and vref_ok_current rows (vref_ok_ramp bench)
    * - S5
      - The replica's gates drift through the integrating phase far from the final
        code (12.0 mV below vcm at ff_70C in trial 1), and the old drift figure

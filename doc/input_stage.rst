@@ -12,23 +12,25 @@ node 1 of the ladder, in place of the single OTA of earlier versions.
      - Size
      - Reason
    * - R1, in series with each pin (xr1p, xr1n)
-     - rhigh 0.5 um wide, 4 segments of 154 um, 2.0 MOhm at tt
-     - 9 MOhm across the pins loads a 100 kOhm a side source by 2.2 %, and the
-       gates' tunnelling current drops only tens of uV
+     - rhigh 0.5 um wide, 10 segments of 154 um, 5.0 MOhm at tt
+     - 22 MOhm across the pins loads a 100 kOhm a side source by 0.9 %, and the
+       gates' tunnelling current (up to 230 pA at ff_70C) drops under 1 mV
    * - R2, across the gates (xr2)
-     - rhigh 0.5 um wide, 10 segments of the same 154 um, 5.0 MOhm at tt
-     - k = R2 / (R2 + 2 R1) = 5/9 from a ratio of equal segments, so it holds over
+     - rhigh 0.5 um wide, 24 segments of the same 154 um, 12.0 MOhm at tt
+     - k = R2 / (R2 + 2 R1) = 6/11 from a ratio of equal segments, so it holds over
        the corners
    * - x0
      - the drawn FDDTA, both OTAs on the gates
-     - twice the unit's Gm, so the passband gain is 2k/2 = k times the old
-       single-OTA gain of about 0.5, 0.9 dB above it
+     - twice the unit's Gm, so the passband gain is 2k = 1.09 times the old
+       single-OTA gain, 0.75 dB above it
 
 The divider carries no common-mode current, so the gates sit at the input's own
-common mode. The input resistance is 9 MOhm differential. By hand calculation the
-gates see a Thevenin resistance of 2.3 MOhm, which adds about 6 uVrms of
-input-referred noise, and with the gates' 2.5 pF (model bench, differential) it
-puts a pole above 40 kHz.
+common mode, apart from the gates' tunnelling current. The input resistance is
+22 MOhm differential at tt_27C (15 MOhm at ff_70C). By hand calculation the gates
+see a Thevenin resistance of 5.6 MOhm, which adds about 9 uVrms of input-referred
+noise in quadrature, and with the gates' 2.5 pF (model bench, differential) it puts
+a pole near 20 kHz. ngspice's .noise counts rhigh's thermal noise (a one-resistor
+deck matched sqrt(4kTR) to 0.1 %).
 
 Why the input changed
 ---------------------
@@ -56,25 +58,34 @@ node 1's common mode moved as in the circuit, the gain moved by 0.03 to 0.07 dB.
 So the input inverters' own gm causes both, and the ladder's nodes do not.
 
 The divider lowers the swing at x0's gates by k, so x0's distortion falls by k
-squared, and the doubled Gm restores the gain. A divider of k = 1/2 (2 + 4 +
-2 MOhm) was tried first. It gave -50.4, -48.3 and -59.0 dB THD on 20 mV of DC,
-but the input loading and the lower gain left ff_70C at -9.03 dB with the common
-mode 10 mV high. k = 5/9 raises the gain by 0.9 dB at every corner, which centres
-the spread of gain under +-10 mV of common mode inside -9 to -3 dB.
+squared, and the doubled Gm restores the gain. Three dividers were run in the held
+deck:
+
+1. k = 1/2 (2 + 4 + 2 MOhm) gave -50.4, -48.3 and -59.0 dB THD on 20 mV of DC, but
+   the input loading and the lower gain left ff_70C at -9.03 dB with the common
+   mode 10 mV high.
+2. k = 5/9 (2 + 5 + 2 MOhm) raised the gain by 0.9 dB and met both rows with 0.74 dB
+   of margin. Its review found that its 6.1 to 12.0 MOhm of input resistance made
+   the gain depend on the source: 1 MOhm a side gave -9.32 dB at ff_70C.
+3. k = 6/11 (5 + 12 + 5 MOhm), the one built, cuts the source's loading by 2.5 and
+   evens the margins at ss_0C and ff_70C.
 
 The common-mode sensitivity per mV is unchanged, since the divider passes the
 common mode to the gates. A divider leg to vcm would halve it, but vcm_ref has an
 output resistance of several MOhm and the user's front end follows vcm, so the
 leg's current moves vcm with the input and gains nothing. A stiff copy of vcm
-would have to carry nA for each mV of offset at less than a mV of error, which
-costs more current than the whole ladder has to spare at ff_70C. Instead, the
-datasheet states the tolerance.
+would have to carry nA for each mV of offset at less than a mV of error, far more
+than a follower at these currents can. A common-mode servo at the gates, tried in
+the divider's review, cut the gates' share of the input common mode to 0.22 to
+0.41 for 7 to 16 nW, but it needs 40,000 um2 or more of rhigh and compensation of
+its own loop, and it was not built (design review, I1). Instead, the datasheet
+states the tolerance.
 
 Results
 -------
 
 Filter bench, ``signoff sim signoff/arum_gyre.toml filter --corner CORNER
---samples 0`` on the tree of f30d3cd, FDDTA extracted, the rest schematic.
+--samples 0`` on the circuit of cb9fc93, FDDTA extracted, the rest schematic.
 
 .. list-table::
    :header-rows: 1
@@ -85,34 +96,34 @@ Filter bench, ``signoff sim signoff/arum_gyre.toml filter --corner CORNER
      - ff_70C
      - Before (held deck)
    * - Gain at 25 Hz (dB)
-     - -5.77
-     - -5.16
-     - -7.15
+     - -5.81
+     - -5.23
+     - -7.13
      - -6.44, -5.89, -7.68
    * - Gain at 25 Hz, common mode 10 mV low / high (dB)
-     - -4.50 / -6.92
-     - -3.74 / -6.44
-     - -6.03 / -8.18
-     - worst -4.56 and -8.73
+     - -4.54 / -6.96
+     - -3.82 / -6.52
+     - -6.01 / -8.16
+     - worst -4.56 and -8.73 (AC)
    * - THD, 20 mV peak on 20 mV DC (dB)
-     - -48.5
-     - -46.4
+     - -48.6
+     - -46.6
      - -57.4
      - -40.7, -39.3, -44.4
    * - THD, 20 mV peak (dB)
      - -63.9
-     - -61.7
-     - -71.9
+     - -61.8
+     - -71.8
      - -56.2, -54.8, -59.9
    * - Input-referred noise, 1 to 250 Hz (uVrms)
-     - 41.1
-     - 37.4
-     - 50.5
+     - 41.9
+     - 38.4
+     - 50.7
      - 42.6, 38.8, 52.0
    * - Power after calibration (uW)
-     - 0.568
+     - 0.569
      - 0.458
-     - 0.868
+     - 0.878
      - 0.540, 0.434, 0.835
    * - Cutoff (Hz)
      - 251.6
@@ -122,5 +133,5 @@ Filter bench, ``signoff sim signoff/arum_gyre.toml filter --corner CORNER
 
 The codes are those of before (59, 98 and 21), since the replica holds no copy of
 x0. The noise falls slightly even with the divider's own, since the gain ahead of
-the ladder rose by 0.9 dB. The doubled x0 adds four units of current to the 44 of
-the ladder.
+the ladder rose by 0.75 dB. The doubled x0 adds four units of current to the 44 of
+the ladder, and the power also includes the reference detector (power-up note).

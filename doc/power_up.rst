@@ -42,6 +42,57 @@ The vref_ok_ramp bench runs the detector alone at each corner: a slow triangle o
 vref for the thresholds, the supply current with vref at 0.6 V and at 0, the normal
 power-up with vdd and vref ramping together in 100 us, and the late case.
 
+.. list-table:: vref_ok_ramp bench, schematic, on the tree of cb9fc93
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C
+     - ss_0C
+     - ff_70C
+     - Row limit
+   * - Rising threshold (V)
+     - 0.338
+     - 0.343
+     - 0.289
+     - 0.2 to 0.5
+   * - Falling threshold (V)
+     - 0.268
+     - 0.231
+     - 0.252
+     -
+   * - Current, vref at 0.6 V (nA)
+     - 0.10
+     - 0.02
+     - 2.41
+     - 3 or less
+   * - Current, vref at 0 (nA)
+     - 2.03
+     - 0.41
+     - 8.52
+     -
+   * - ok up after a joint 100 us ramp (us)
+     - 50
+     - 70
+     - 50
+     - 140 or less
+   * - Highest ok with vref at 0 (V)
+     - 0.023
+     - 0.034
+     - 0.048
+     - 0.3 or less
+   * - ok down after vref drops (us)
+     - 91
+     - 130
+     - 76
+     -
+
+ok rose once on the late arrival and once on the slow rise, and fell once, at
+every corner. The detector was also run over 8 mismatch samples at tt_27C while it
+was designed, outside CI, and 1 of the 8 (sample 4) stopped on a time step too small at the
+trip (node p1). The other seven gave rising thresholds of 0.333 to 0.342 V and
+falling thresholds of 0.264 to 0.274 V. The 1 us step limit of
+the bench was chosen because larger steps stopped there at the corners.
+
 Late reference
 --------------
 
@@ -61,3 +112,9 @@ replica's gates 204 mV below vcm. The cutoff, 259.8 Hz, still lay inside 230 to
 270 Hz at tt_27C, so only the code and vref at the first compare showed the fault.
 At ff_70C, where the right code is 21, the same fault would have left 64 or more.
 The fix is the detector above, and the late_vref_wait row holds it.
+
+**Result.** With the detector (late_vref bench, tt_27C, circuit of cb9fc93, FDDTA
+extracted, the rest schematic) the logic left reset at 5.184 ms, with vref at
+0.51 V on its ramp, the first compare came at 9.43 ms with vref at 0.600 V, and the
+search found code 59, the same as with vref from the start. The cutoff was
+251.6 Hz and the bench took 228 CPU-seconds.

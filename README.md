@@ -17,9 +17,9 @@ and stays put when the temperature moves afterwards. The IP runs from 1.08 to
      |            +-------------------------------------------------------------------------------------------------------+
      |            |                          |                         |
   CAL_SAR <-- COMPARATOR <-- REPLICA (OTA on Cu/8, reset, step)   VCM_REF      LADDER
-  (logic)      (StrongARM)        ^                                 |       in -> OTA0 + FDDTA1..5 -> out
+  (logic)      (StrongARM)        ^                                 |       in -> divider -> FDDTA0 + FDDTA1..5 -> out
      ^                            REFDIV taps (reset, step)         +-> vcm (input common mode)
-    clk 32.768 kHz, rst_n
+    clk 32.768 kHz, rst_n AND VREF_OK (vref detector)
 ```
 
 ## Results
@@ -161,8 +161,8 @@ the transistor ladder, with its FDDTAs extracted, gives 250 Hz, by bisection on 
 drop from 10 to 250 Hz. That is the rail an ideal calibration would find, since the
 calibration holds the cutoff at 250 Hz. It then runs the block benches at that rail
 and compares the model's cutoff with a transistor .ac of the ladder at the same rail
-(`model_agreement`). The comparison at the three corners is in `doc/model_fit.rst`,
-and the equations in the model note (`doc/model.rst`).
+(`model_agreement`). The comparison at the three corners is on the Model against
+transistors page, and the equations in the Ladder model note.
 
 ## Set-up
 
@@ -175,6 +175,9 @@ reset, calibration and a 25 Hz tone, and the tests are:
 make typ
 make check
 ```
+
+`make typ` prints each trial's decision as the transient runs and draws the rail,
+the code and the output tone to `build/typ/typ_transient.png`.
 
 `make check` is the project's test command. It builds everything (the Python
 environment, the logic for the co-simulation and the FDDTA layout), runs the
@@ -190,9 +193,9 @@ paths and stop before a run if a path would change.
 
 Other targets: `make ac CORNER=ss_0C` (the calibrated response at one corner),
 `make layout` (the FDDTA's GDS in `build/layout/`), `make model` (the model bench at
-the three corners, its comparison table in `doc/model_fit.rst` and its THD plot),
+the three corners, its comparison table and its THD plot),
 `make cal-logic` (the logic's benches in Icarus, then its OpenROAD flow),
 `make typ-pin` (the typical transient with the clock pin driven all through),
-`make datasheet-figures`, `make ota-sweep`, `make replica`, `make regulator-dc`,
+`make area` (the IP's area estimate), `make datasheet-figures`, `make ota-sweep`, `make replica`, `make regulator-dc`,
 `make crossings` (block benches at the crossings of the specification's ranges) and
 `make cal-reltol` (the calibration at reltol 1e-5).
