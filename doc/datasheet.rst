@@ -167,7 +167,7 @@ their extracted layout (capacitance only) and the other blocks from their
 schematics, except the dynamic range, which is the model's. The filter and late
 reference rows come from ``signoff sim signoff/arum_gyre.toml filter --corner CORNER
 --samples 0`` and ``... late_vref --corner tt_27C`` run on the circuit of commit
-cb9fc93, the mismatch rows from the CI run named in the README, and the model rows
+cb9fc93, the mismatch rows from the CI run of 4328763 named in the README, and the model rows
 from ``make model`` on the tree of f30d3cd (the first divider, whose ratio differs
 by 2 %). The README gives the CI run's figures for every row.
 
@@ -198,6 +198,11 @@ by 2 %). The README gives the CI run's figures for every row.
      - 251.6
      - 241.9
      - 244.9
+     - 230 to 270
+   * - Cutoff, 8 mismatch samples (Hz)
+     - 249.4 to 255.3 (codes 56 to 62)
+     -
+     -
      - 230 to 270
    * - Cutoff 20 K off the corner, code held (Hz)
      - 257.7 at 7 C, 245.3 at 47 C
@@ -253,6 +258,11 @@ by 2 %). The README gives the CI run's figures for every row.
      - 0.0005
      - 0.0000
      - 0.0003
+     -
+   * - Output offset, 8 mismatch samples (mV)
+     - -1.88 to 0.68
+     -
+     -
      -
    * - Code and cutoff with vref 5 ms after reset release
      - 59, 251.6 Hz

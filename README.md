@@ -24,79 +24,80 @@ and stays put when the temperature moves afterwards. The IP runs from 1.08 to
 
 ## Results
 
-The figures below are from `.ci/run` in a fresh clone of commit 1288ade (with the
+The figures below are from `.ci/run` in a fresh clone of commit 4328763 (with the
 specification's folder beside it), run on 2026-12-24: `signoff run
-signoff/arum_gyre.toml` with every analog block on transistors, the FDDTA taken from
-its extracted layout (capacitance only), the rest schematic and the logic
+signoff/arum_gyre.toml` with every analog block on transistors, the six FDDTAs taken
+from their extracted layout (capacitance only), the rest schematic and the logic
 co-simulated, and `signoff run signoff/fddta.toml` for the drawn FDDTA. The dynamic
 range and the model's cutoff come from the behavioural model; every other figure
 comes from ngspice on transistors. The run ended with `SIGNOFF PASS` for arum_gyre
-(26 of 26 rows met, the project's own rows among them, and 3 of 3 faults caught) and
-`SIGNOFF PASS` for the FDDTA, in 1,008 s of wall time on 8 cores, and .ci/run
-printed 5,818 CPU-seconds. The pending list was empty. A second `.ci/run` in a fresh
-clone of 2caf1c0, after gm_ref's resistor moved into a subcircuit of its own and
-documents changed, gave the same figures for every row in 1,047 s and 5,969
-CPU-seconds.
+(34 of 34 rows met, the project's own rows among them, and 3 of 3 faults caught) and
+`SIGNOFF PASS` for the FDDTA, in 1,098 s of wall time on 8 cores, and .ci/run
+printed 5,996 CPU-seconds. The pending list was empty.
 
-| Corner | Code found | DAC voltage (mV) | Rail of the last trial (V) | Rail after done (V) | Cutoff (Hz) | Cutoff 20 K off the corner (Hz) | Gain at 25 Hz (dB) | Noise, whole circuit (uVrms) | Noise, ladder alone, extracted (uVrms) | Filter bench CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C | 59 | 134.6 | 0.5740 | 0.5744 | 251.5 | 257.6 at 7 C, 245.3 at 47 C | -6.44 | 42.6 | 42.78 | 298 |
-| ss_0C | 98 | 180.7 | 0.6829 | 0.6826 | 241.7 | 236.0 at 20 C | -5.89 | 38.8 | 37.98 | 288 |
-| ff_70C | 21 | 89.8 | 0.4364 | 0.4370 | 245.2 | 253.2 at 50 C | -7.68 | 52.0 | 51.52 | 293 |
+| Corner | Code found | DAC voltage (mV) | Rail of the last trial (V) | Rail after done (V) | Cutoff (Hz) | Cutoff 20 K off the corner (Hz) | Gain at 25 Hz (dB) | Gain, input common mode 10 mV low / high (dB) | THD on 20 mV DC (dB) | Noise, whole circuit (uVrms) | Filter bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C | 59 | 134.6 | 0.5739 | 0.5743 | 251.6 | 257.7 at 7 C, 245.3 at 47 C | -5.81 | -4.54 / -6.96 | -48.6 | 41.9 | 437 |
+| ss_0C | 98 | 180.7 | 0.6829 | 0.6826 | 241.9 | 236.2 at 20 C | -5.23 | -3.82 / -6.52 | -46.6 | 38.4 | 438 |
+| ff_70C | 21 | 89.8 | 0.4364 | 0.4369 | 244.9 | 253.0 at 50 C | -7.13 | -6.01 / -8.16 | -57.4 | 50.7 | 430 |
 
 The DAC voltage is `vref x (55 + code) / 508` at the code found. The rail of the
 last trial is the rail just before done, at the last trial's code. The
 whole-circuit noise comes from the filter bench's .noise at the code found, with the
-FDDTA extracted; ngspice has no periodic noise analysis, and the clocked parts are
-idle after done. The ladder-alone figures come from the ladder_noise bench with its
-rail trimmed to 250 Hz, extracted, in the FDDTA's configuration.
+FDDTAs extracted; ngspice has no periodic noise analysis, and the clocked parts are
+idle after done. The input common-mode and DC figures come from the held circuit
+with a DC source in series with the bench's copy of vcm and a DC term in the signal.
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| main_typ | -6.44 dB, code 59 | -9 to -3 dB | typ bench, tt_27C |
-| main | -7.68 dB worst (ff_70C) | -9 to -3 dB | filter bench, three corners |
-| cutoff | 241.7 Hz lowest (ss_0C), 251.5 Hz highest (tt_27C) | 230 to 270 Hz | filter bench, three corners |
-| cutoff_mismatch | 249.9 to 253.3 Hz over the 8 samples (codes 55 to 63), none stopped | 230 to 270 Hz | filter bench, 8 samples at tt_27C |
-| atten500 | 29.1 dB worst (ff_70C) | 25 dB or more | filter bench, three corners |
-| thd | -54.8 dB worst (ss_0C) | -40 dB or less | filter bench, three corners |
-| noise | 52.0 uVrms worst (ff_70C); 51.5 uVrms for the ladder alone | 60 uVrms or less | filter bench; ladder_noise, extracted |
+| main_typ | -5.81 dB, code 59 | -9 to -3 dB | typ bench, tt_27C |
+| main | -7.13 dB worst (ff_70C) | -9 to -3 dB | filter bench, three corners |
+| cutoff | 241.9 Hz lowest (ss_0C), 251.6 Hz highest (tt_27C) | 230 to 270 Hz | filter bench, three corners |
+| cutoff_mismatch | 249.4 to 255.3 Hz over the 8 samples (codes 56 to 62), none stopped | 230 to 270 Hz | filter bench, 8 samples at tt_27C |
+| atten500 | 29.2 dB worst (ff_70C) | 25 dB or more | filter bench, three corners |
+| thd | -61.8 dB worst (ss_0C) | -40 dB or less | filter bench, three corners |
+| noise | 50.7 uVrms worst (ff_70C) | 60 uVrms or less | filter bench, three corners |
 | cal_time | 18.008 ms at every corner | 30 ms or less | filter bench, three corners |
-| power | 0.540 uW | 1 uW or less | filter bench, tt_27C |
-| dynamic_range | 58.4 dB worst (ss_0C), model | 46 dB or more | model bench, three corners |
-| model_agreement | 0.055% worst (tt_27C) | 3% or less | model bench, three corners |
-| regulator_pm | 60.6 deg worst (ff_70C, code 0, after done), with the ladder, vcm_ref, vcm_cal and the replica as the load | 45 deg or more | regulator bench, codes 0 and 127 |
-| startup | 0.28 ms worst (ss_0C), 0.13 ms at tt_27C, 0.07 ms at ff_70C | 1 ms or less | startup bench, three corners |
+| power | 0.569 uW | 1 uW or less | filter bench, tt_27C |
+| dynamic_range | 61.5 dB worst (ss_0C), model | 46 dB or more | model bench, three corners |
+| model_agreement | 0.048% worst (ss_0C) | 3% or less | model bench, three corners |
+| regulator_pm | 61.4 deg worst (ff_70C, code 0, after done), with the ladder, vcm_ref, vcm_cal and the replica as the load | 45 deg or more | regulator bench, codes 0 and 127 |
+| startup | 0.38 ms worst (ss_0C), 0.07 ms at tt_27C, 0.19 ms at ff_70C | 1 ms or less | startup bench, three corners |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | cal_logic bench |
-| setup_slow, setup_fast | 999.6 and 999.8 ns (the reset's 1,000 ns bound; the worst clocked path has about 15,000 ns) | 0 ns or more | cal_flow bench, routed layout |
+| setup_slow, setup_fast | 999.6 and 999.8 ns (the reset's 1,000 ns bound) | 0 ns or more | cal_flow bench, routed layout |
 | hold_slow, hold_fast | 0.278 and 0.117 ns | 0 ns or more | cal_flow bench, routed layout |
 | route_violations | 0 | 0 | cal_flow bench |
 | gm_ref_pm (own row) | 72.4 deg worst (ff_70C, code 127) | 45 deg or more | gm_ref bench, codes 0 and 127 |
 | cutoff_37C (own row) | 248.2 Hz at 37 C with the code found at 27 C | 230 to 270 Hz | filter bench, tt_27C |
-| cutoff_drift (own row) | 236.0 Hz lowest (ss_0C at 20 C), 257.6 Hz highest (tt_27C at 7 C) | 230 to 270 Hz | filter bench, three corners, held at 20 K from the corner within 0 to 70 C |
-| compare_cm (own row) | 0.389 mV worst (tt_27C), 0.114 at ss_0C, 0.062 at ff_70C | 0.5 mV or less | filter bench, three corners, last two trials |
-| power_corners (own row) | 0.835 uW worst (ff_70C), 0.434 at ss_0C | 1 uW or less | filter bench, three corners |
-| trial_cm (own row) | 0.172 mV worst (ff_70C), 0.050 at tt_27C, 0.058 at ss_0C | 0.5 mV or less | filter bench, three corners |
+| cutoff_drift (own row) | 236.2 Hz lowest (ss_0C at 20 C), 257.7 Hz highest (tt_27C at 7 C) | 230 to 270 Hz | filter bench, three corners |
+| compare_cm (own row) | 0.390 mV worst (tt_27C), 0.114 at ss_0C, 0.067 at ff_70C | 0.5 mV or less | filter bench, three corners, last two trials |
+| power_corners (own row) | 0.878 uW worst (ff_70C), 0.458 at ss_0C | 1 uW or less | filter bench, three corners |
+| trial_cm (own row) | 0.172 mV worst (ff_70C) | 0.5 mV or less | filter bench, three corners |
+| main_cm (own row) | -3.82 dB (ss_0C, 10 mV low) and -8.16 dB (ff_70C, 10 mV high) at the ends | -9 to -3 dB | filter bench, three corners |
+| thd_dc (own row) | -46.6 dB worst (ss_0C) | -40 dB or less | filter bench, three corners |
+| late_vref (own row) | 251.6 Hz, code 59 as with vref from the start | 230 to 270 Hz | late_vref bench, tt_27C |
+| late_vref_wait (own row) | 0.600 V at the first compare (9.43 ms) | 0.594 V or more | late_vref bench, tt_27C |
+| vref_ok_threshold (own row) | 0.289 V lowest (ff_70C), 0.343 V highest (ss_0C) | 0.2 to 0.5 V | vref_ok_ramp bench, three corners |
+| vref_ok_glitch (own row) | 0.048 V worst (ff_70C) | 0.3 V or less | vref_ok_ramp bench |
+| vref_ok_normal (own row) | 70 us worst (ss_0C) | 140 us or less | vref_ok_ramp bench |
+| vref_ok_current (own row) | 2.41 nA worst (ff_70C) | 3 nA or less | vref_ok_ramp bench |
 | FDDTA DRC, LVS | no violation; devices and ports match | clean | fddta configuration |
 
 Three stretch rows, which gate nothing, were printed: noise_stretch (45 uVrms) is
-missed at ff_70C (52.0), dynamic_range_stretch (52 dB) is met (58.4 worst), and the
+missed at ff_70C (50.7), dynamic_range_stretch (52 dB) is met (61.5 worst), and the
 offset row, untrimmed and with no limit, gave the mean less and plus three sigma
-over the 8 samples as -2.53 and +3.83 mV (sample offsets -0.82 to +1.99 mV).
+over the 8 samples as -3.07 and +2.43 mV (sample offsets -1.88 to +0.68 mV).
 
 The four planted faults were each caught in the same run: the comparator polarity
 slip in the logic (logic_bench), C3 drawn at C2's size (model_agreement), the
 regulator's dominant-pole capacitor returned to the mirror diode (regulator_pm) and
 the FDDTA's input pMOS sources drawn on vss (LVS).
 
-The cutoff now falls by 0.12 to 0.16 %/K with the code held: the slopes from the
-corner are -0.122 %/K to 7 C and -0.124 %/K to 47 C at tt_27C, -0.119 %/K at ss_0C and
--0.162 %/K at ff_70C. With the rail held as a voltage the cutoff rose by about
-0.6 %/K (218.5 Hz at 7 C and 278.7 Hz at 47 C for code 74, filter bench on the tree
-of commit a10f917). The replica's gates sit within 0.39 mV of vcm at the compares of
-the last two trials at the three corners; over the 8 mismatch samples at tt_27C that
-figure reaches 0.09 to 0.87 mV, which the row, held at the corners, does not judge.
-The first trial, at code 64, ends 4.9 mV low at ff_70C, where it asks for half as
-much current again as the corner needs.
+The cutoff falls by 0.12 to 0.16 %/K with the code held. The replica's gates sit
+within 0.39 mV of vcm at the compares of the last two trials at the three corners,
+and within 0.13 to 0.47 mV over the 8 mismatch samples at tt_27C, which the row,
+held at the corners, does not judge. A mismatch sample runs the calibration and the
+response only, since its rows read the cutoff and the offset.
 
 The calibration in the filter and typ benches drives the clock pin for its first
 four cycles and then clocks the logic from a digital source, because each edge of
@@ -108,13 +109,16 @@ These caveats stand, each written down in the design notes:
 
 - The model's dynamic range comes from its own THD against amplitude and its own
   noise, which agree with the transistor ladder within 0.4 dB and 4%.
-- The passband gain at ff_70C (-7.68 dB) moves by about 0.11 dB for each mV of vcm
-  (filter bench runs with vcm_cal versions that loaded vcm by 7 and 14 mV gave -6.92
-  and -6.20 dB); vcm sits within 0.35 mV of vcm_ref's own level at the calibrated
-  rails (vcm_cal_done bench). Every bench feeds the input around an ideal copy of
-  vcm; the input's common-mode and DC tolerances are not yet stated.
-- The cutoff at ss_0C calibrates 3.3 % low (241.7 Hz), which leaves 6 Hz of margin at
-  20 C with the code held (236.0 Hz).
+- The passband gain moves by 0.11 to 0.14 dB for each mV that the input common mode
+  sits off vcm. The input divider recentres the gain so that +-10 mV stays within
+  -9 to -3 dB with about 0.8 dB to spare, but it does not lower the sensitivity; a
+  common-mode servo that would was tried in the divider's review and not built
+  (design review, I1). The rows are benched with a source of 100 kOhm a side, and a
+  higher source lowers the gain by Rin / (Rin + 2 Rs) with Rin 15 to 29 MOhm.
+- The reference detector's block bench stopped on a time step too small in 1 of 8
+  mismatch samples while it was designed, outside CI (power-up note).
+- The cutoff at ss_0C calibrates 3.2 % low (241.9 Hz), which leaves 6 Hz of margin at
+  20 C with the code held (236.2 Hz).
 - Done switches off vcm_cal and the replica's reference divider; vcm dips by about
   15 mV and is back within 1.2 mV after 0.5 ms (typical transient, datasheet).
 
@@ -129,13 +133,13 @@ above:
 
 | Corner | Code | vdac (mV) | Iref (nA) | Rail after done (V) | Codes below | Codes above | One code, share of Iref |
 |---|---|---|---|---|---|---|---|
-| ff_70C (res and cap bcs) | 21 | 89.8 | 5.8 | 0.4370 | 21 | 106 | 1.3 % |
-| tt_27C | 59 | 134.6 | 5.9 | 0.5744 | 59 | 68 | 0.88 % |
+| ff_70C (res and cap bcs) | 21 | 89.8 | 5.8 | 0.4369 | 21 | 106 | 1.3 % |
+| tt_27C | 59 | 134.6 | 5.9 | 0.5743 | 59 | 68 | 0.88 % |
 | ss_0C (res and cap wcs) | 98 | 180.7 | 5.9 | 0.6826 | 98 | 29 | 0.65 % |
 
 The three corners sit 21 codes above code 0 (28 % of Iref at ff_70C) and 29 codes
 below code 127 (19 % of Iref at ss_0C). The eight mismatch samples at tt_27C spread
-over codes 55 to 63. Iref comes from the gm_ref bench at codes 0 and 127 (vr over a
+over codes 56 to 62. Iref comes from the gm_ref bench at codes 0 and 127 (vr over a
 copy of `Rv`), interpolated linearly in vdac (regulator note). Over codes 0 to 127
 the rail reaches 0.504 to 0.627 V at tt_27C, 0.593 to 0.700 V at ss_0C and 0.400 to
 0.553 V at ff_70C (regulator_dc bench, regulator note).
