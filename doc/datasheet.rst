@@ -167,9 +167,8 @@ their extracted layout (capacitance only) and the other blocks from their
 schematics, except the dynamic range, which is the model's. The filter and late
 reference rows come from ``signoff sim signoff/arum_gyre.toml filter --corner CORNER
 --samples 0`` and ``... late_vref --corner tt_27C`` run on the circuit of commit
-cb9fc93, the mismatch rows from the CI run of 4328763 named in the README, and the model rows
-from ``make model`` on the tree of f30d3cd (the first divider, whose ratio differs
-by 2 %). The README gives the CI run's figures for every row.
+cb9fc93, and the mismatch rows and the dynamic range from the CI run of 4328763
+named in the README, which gives its figures for every row.
 
 .. list-table::
    :header-rows: 1
@@ -280,9 +279,9 @@ by 2 %). The README gives the CI run's figures for every row.
      - 2.41
      - 3 or less
    * - Dynamic range, model (dB)
-     - 62.3
-     - 61.6
-     - 65.9
+     - 62.2
+     - 61.5
+     - 65.8
      - 46 or more
 
 The noise comes from .noise on the held circuit, since ngspice has no periodic noise

@@ -215,6 +215,10 @@ the Model against transistors page.
      - 44.8
      - 43.3
 
+These runs had the first input divider (2 + 5 + 2 MOhm). The CI run of 4328763, with
+the divider as built (5 + 12 + 5 MOhm), gave cutoff errors of 0.037, 0.048 and
+0.011 % and dynamic ranges of 62.2, 61.5 and 65.8 dB at tt_27C, ss_0C and ff_70C.
+
 The specification asks for a dynamic range of 46 dB (stretch 52 dB) on the model
 and for the model's cutoff to lie within 3% of the transistors'. Both are met at
 the three corners. The transistors' peak at 1% THD is read on the straight line
