@@ -1,24 +1,8 @@
 * vref_ok
 
-* ok is high once vref has risen past about 0.3 V, and low again once it has fallen
-* past about 0.25 V. The top level ANDs ok with rst_n, so the calibration waits for the
-* reference.
-*
-* Node x compares two currents that both follow vref: a reference current from vdd
-* that falls as vref rises (a pMOS diode over a pMOS with its gate on vref), mirrored
-* onto x, against an nMOS with its gate on vref over an nMOS diode. Both are
-* weak-inversion stacks of the same shape, so their currents move together over the
-* corners and the crossing stays near 0.3 V; a single device against a current
-* source would cross near 0.1 V at ff_70C, where the lv nMOS is far into inversion at
-* 0.2 V. At vref = 0.6 V the stack holds x low and only the mirrored current flows.
-* x is not a full logic level when low (0.1 V at ff_70C, the diode's drop), so a
-* stacked stage restores it, a second stage inverts it back, and the kit inverter
-* drives ok.
-*
-* Every gate on vref, vdd or ok costs tunnelling current (about 28 pA per um of
-* gate length for a narrow nMOS at 0.6 V at ff_70C, over 1 nA per um at 1.32 V), so
-* devices with a large gate voltage are short and the long devices are the diodes and
-* the mirror, whose gates sit within 0.4 V of their channels.
+* Every gate on vref, vdd or ok tunnels (about 28 pA per um of gate length for a
+* narrow nMOS at 0.6 V at ff_70C, over 1 nA per um at 1.32 V), so devices with a large
+* gate voltage are short, and the long devices are the diodes and the mirror.
 
 .subckt vref_ok vref ok vdd vss
 
