@@ -32,7 +32,8 @@ Pins
      - reset, active low; a release starts a calibration from code 64
    * - in_p, in_n
      - input
-     - differential input around vcm, 9 MOhm between the pins (input divider)
+     - differential input around vcm, about 22 MOhm between the pins at tt_27C
+       (input divider)
    * - out_p, out_n
      - output
      - differential output, 2 pF load a side
@@ -61,7 +62,9 @@ Operating conditions
      - 0 to 70 C
    * - Temperature change after the calibration
      - up to 20 K either way within 0 to 70 C, for a cutoff within 230 to 270 Hz;
-       a new reset calibrates again at the new temperature
+       a new reset calibrates again at the new temperature. A larger change can
+       leave the band: calibrated at ss_0C and heated to 70 C, or calibrated at
+       ff_70C and cooled to 0 C, the cutoff falls outside 230 to 270 Hz
    * - vref
      - 0.6 V, a source of 100 Ohm or less
    * - clk
@@ -73,8 +76,8 @@ Operating conditions
      - within 10 mV of vcm, for a passband gain within -9 to -3 dB at every
        corner; the source must follow vcm without loading it
    * - Source resistance
-     - 100 kOhm a side in every figure below; the 9 MOhm input divider loads it by
-       2.2 %
+     - 100 kOhm a side in every figure below; the input divider loads it by 0.9 %
+       at tt_27C
    * - Output load
      - 2 pF a side
 

@@ -6,8 +6,8 @@ doubly terminated LC prototype mapped through gyrators onto a Gm-C network of
 weak-inversion inverter OTAs. A one-time calibration at power-up chooses the current
 that each unit inverter carries, and the filter's own supply rail is regulated to the
 level at which a unit inverter carries it, so that the cutoff holds at every corner
-and stays put when the temperature moves afterwards. The IP runs from 1.08 to
-1.32 V and 0 to 70 C.
+and stays within 230 to 270 Hz for up to 20 K of temperature change after the
+calibration. The IP runs from 1.08 to 1.32 V and 0 to 70 C.
 
 ```
             vref (0.6 V)                                                   vdd 1.2 V
