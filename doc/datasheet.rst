@@ -33,7 +33,7 @@ Pins
    * - in_p, in_n
      - input
      - differential input around vcm, about 22 MOhm between the pins at tt_27C
-       (input divider)
+       (input divider, Input conditions)
    * - out_p, out_n
      - output
      - differential output, 2 pF load a side
@@ -77,7 +77,7 @@ Operating conditions
        corner; the source must follow vcm without loading it
    * - Source resistance
      - 100 kOhm a side in every figure below; the input divider loads it by 0.9 %
-       at tt_27C
+       at tt_27C (Input conditions)
    * - Output load
      - 2 pF a side
 
@@ -326,7 +326,8 @@ remove it ahead of the filter.
      - 20 mV or less
    * - Differential input resistance
      - about 22 MOhm at tt_27C, 15 MOhm at ff_70C and 29 MOhm at ss_0C (divider
-       legs of 5.0 MOhm and 12.0 MOhm)
+       legs of 5.0 MOhm and 12.0 MOhm at tt_27C; by hand calculation from the
+       ladder netlist's segments and the kit's rhigh sheet at each corner)
    * - Input current a pin
      - the input gates' tunnelling current, up to about 0.25 nA at 70 C
    * - Source resistance
